@@ -38,6 +38,7 @@ ramp: build
 test: build test-own signoff
 
 test-own: build
+	tclsh tests/run_tests.tcl --selftest
 	tclsh tests/run_tests.tcl
 
 signoff: build

@@ -17,7 +17,7 @@ node} -40 350 0 0 0.2 0.2 {}
 T {J of 15 uA into the replica} 300 80 0 0 0.2 0.2 {}
 T {replica of one memory device, sets vcmref} 300 350 0 0 0.2 0.2 {}
 T {5 uA for the vbn diode} 640 80 0 0 0.2 0.2 {}
-T {vbn diode, long for matching with the CMFB tail} 640 350 0 0 0.2 0.2 {}
+T {vbn diode, shaped like the CMFB tail} 640 350 0 0 0.2 0.2 {}
 T {5 uA for the copy cascode bias} 980 80 0 0 0.2 0.2 {}
 T {weak diode puts the copy drains near 0.3 V} 980 350 0 0 0.2 0.2 {}
 T {5 uA sink for the bank cascode bias} 1320 350 0 0 0.2 0.2 {}
@@ -96,7 +96,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=mbn1 l=3u w=4.75u ng=1 m=1 model=
 C {lab_pin.sym} 700 -60 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} 700 60 0 1 {name=l13 lab=vbn}
 C {lab_pin.sym} 640 0 0 0 {name=l14 lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 270 0 0 {name=mbn2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 270 0 0 {name=mbn2 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 210 0 1 {name=l15 lab=vbn}
 C {lab_pin.sym} 700 330 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} 640 270 0 0 {name=l17 lab=vbn}
@@ -108,7 +108,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1020 270 0 0 {name=mbc2 l=4u w=0.5u ng=1 m=1 mode
 C {lab_pin.sym} 1040 210 0 1 {name=l21 lab=vbnc}
 C {lab_pin.sym} 1040 330 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 980 270 0 0 {name=l23 lab=vbnc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 270 0 0 {name=mbp1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 270 0 0 {name=mbp1 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 210 0 1 {name=l24 lab=vbpc}
 C {lab_pin.sym} 1380 330 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 1320 270 0 0 {name=l26 lab=vbn}

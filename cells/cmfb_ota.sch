@@ -11,10 +11,10 @@ T {COMPENSATION} 620 -130 0 0 0.3 0.3 {}
 T {input pair, long for low Vt so the tail stays
 saturated at ss_cold} -40 350 0 0 0.2 0.2 {}
 T {input pair} 300 350 0 0 0.2 0.2 {}
-T {tail, 5 uA} -40 620 0 0 0.2 0.2 {}
+T {tail, 5 uA, wide for a low Vdsat at ss_cold} -40 620 0 0 0.2 0.2 {}
 T {mirror load} -40 80 0 0 0.2 0.2 {}
 T {mirror load} 300 80 0 0 0.2 0.2 {}
-T {dominant pole on the output} 640 80 0 0 0.2 0.2 {}
+T {dominant pole on the output, to vss so that vcmfb starts low and turns the steered part on at power-up} 640 80 0 0 0.2 0.2 {}
 N 20 240 20 210 {lab=da}
 N 20 300 20 330 {lab=tail}
 N -20 270 -40 270 {lab=vcms}
@@ -36,24 +36,24 @@ N 360 30 360 60 {lab=vcmfb}
 N 320 0 300 0 {lab=da}
 N 360 0 360 -30 {lab=vdd}
 N 680 -30 680 -60 {lab=vcmfb}
-N 680 30 680 60 {lab=vdd}
+N 680 30 680 60 {lab=vss}
 C {iopin.sym} -260 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -260 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -260 80 0 0 {name=p3 lab=vcms}
 C {ipin.sym} -260 120 0 0 {name=p4 lab=vcmref}
 C {ipin.sym} -260 160 0 0 {name=p5 lab=vbn}
 C {opin.sym} -260 200 0 0 {name=p6 lab=vcmfb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 270 0 0 {name=m1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 270 0 0 {name=m1 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l1 lab=da}
 C {lab_pin.sym} 20 330 0 1 {name=l2 lab=tail}
 C {lab_pin.sym} -40 270 0 0 {name=l3 lab=vcms}
 C {lab_pin.sym} 110 270 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 270 0 0 {name=m2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 270 0 0 {name=m2 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 210 0 1 {name=l5 lab=vcmfb}
 C {lab_pin.sym} 360 330 0 1 {name=l6 lab=tail}
 C {lab_pin.sym} 300 270 0 0 {name=l7 lab=vcmref}
 C {lab_pin.sym} 450 270 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=mt l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=mt l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 480 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 20 600 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} -40 540 0 0 {name=l11 lab=vbn}
@@ -65,6 +65,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 340 0 0 0 {name=m4 l=1u w=2u ng=1 m=1 model=sg13_
 C {lab_pin.sym} 360 -60 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 360 60 0 1 {name=l16 lab=vcmfb}
 C {lab_pin.sym} 300 0 0 0 {name=l17 lab=da}
-C {sg13g2_pr/cap_cmim.sym} 680 0 0 0 {name=cc model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 0 0 0 {name=cc model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 680 -60 0 1 {name=l18 lab=vcmfb}
-C {lab_pin.sym} 680 60 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 680 60 0 1 {name=l19 lab=vss}

@@ -31,13 +31,13 @@ T {cascode} 2340 350 0 0 0.2 0.2 {}
 T {cascode} 2680 350 0 0 0.2 0.2 {}
 T {replica of one threshold unit into the sink diode} -40 620 0 0 0.2 0.2 {}
 T {sink diode, so each sink matches its source} -40 890 0 0 0.2 0.2 {}
-T {adds k*g*6 uA, three units} 640 620 0 0 0.2 0.2 {}
+T {adds k*g*6 uA, three units, into the output because behind the cascode it had no headroom at ss_cold} 640 620 0 0 0.2 0.2 {}
 T {takes k*g*6 uA, three units} 300 620 0 0 0.2 0.2 {}
-T {adds k*g*2 uA} 1320 620 0 0 0.2 0.2 {}
+T {adds k*g*2 uA, into the output} 1320 620 0 0 0.2 0.2 {}
 T {takes k*g*2 uA} 980 620 0 0 0.2 0.2 {}
-T {adds k*g*2 uA} 1660 620 0 0 0.2 0.2 {}
+T {adds k*g*2 uA, into the output} 1660 620 0 0 0.2 0.2 {}
 T {takes k*g*2 uA} 2000 620 0 0 0.2 0.2 {}
-T {adds k*g*6 uA, three units} 2340 620 0 0 0.2 0.2 {}
+T {adds k*g*6 uA, three units, into the output} 2340 620 0 0 0.2 0.2 {}
 T {takes k*g*6 uA, three units} 2680 620 0 0 0.2 0.2 {}
 N 20 -30 20 -60 {lab=vdd}
 N 20 30 20 60 {lab=scm}
@@ -120,7 +120,7 @@ N 20 840 20 870 {lab=vss}
 N -20 810 -40 810 {lab=vdr}
 N 20 810 20 840 {lab=vss}
 N 700 510 700 480 {lab=vdd}
-N 700 570 700 600 {lab=sn0}
+N 700 570 700 600 {lab=bn0}
 N 660 540 640 540 {lab=vbp}
 N 700 540 700 510 {lab=vdd}
 N 360 510 360 480 {lab=bp0}
@@ -128,7 +128,7 @@ N 360 570 360 600 {lab=vss}
 N 320 540 300 540 {lab=vdr}
 N 360 540 360 570 {lab=vss}
 N 1380 510 1380 480 {lab=vdd}
-N 1380 570 1380 600 {lab=sn1}
+N 1380 570 1380 600 {lab=bn1}
 N 1340 540 1320 540 {lab=vbp}
 N 1380 540 1380 510 {lab=vdd}
 N 1040 510 1040 480 {lab=bp1}
@@ -136,7 +136,7 @@ N 1040 570 1040 600 {lab=vss}
 N 1000 540 980 540 {lab=vdr}
 N 1040 540 1040 570 {lab=vss}
 N 1720 510 1720 480 {lab=vdd}
-N 1720 570 1720 600 {lab=sp2}
+N 1720 570 1720 600 {lab=bp2}
 N 1680 540 1660 540 {lab=vbp}
 N 1720 540 1720 510 {lab=vdd}
 N 2060 510 2060 480 {lab=bn2}
@@ -144,7 +144,7 @@ N 2060 570 2060 600 {lab=vss}
 N 2020 540 2000 540 {lab=vdr}
 N 2060 540 2060 570 {lab=vss}
 N 2400 510 2400 480 {lab=vdd}
-N 2400 570 2400 600 {lab=sp3}
+N 2400 570 2400 600 {lab=bp3}
 N 2360 540 2340 540 {lab=vbp}
 N 2400 540 2400 510 {lab=vdd}
 N 2740 510 2740 480 {lab=bn3}
@@ -255,7 +255,7 @@ C {lab_pin.sym} 20 870 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} -40 810 0 0 {name=l69 lab=vdr}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 540 0 0 {name=dn0 l=3u w=1.698u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 480 0 1 {name=l70 lab=vdd}
-C {lab_pin.sym} 700 600 0 1 {name=l71 lab=sn0}
+C {lab_pin.sym} 700 600 0 1 {name=l71 lab=bn0}
 C {lab_pin.sym} 640 540 0 0 {name=l72 lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 540 0 0 {name=dp0 l=2u w=1.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 480 0 1 {name=l73 lab=bp0}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 360 600 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 300 540 0 0 {name=l75 lab=vdr}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 540 0 0 {name=dn1 l=3u w=0.566u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 480 0 1 {name=l76 lab=vdd}
-C {lab_pin.sym} 1380 600 0 1 {name=l77 lab=sn1}
+C {lab_pin.sym} 1380 600 0 1 {name=l77 lab=bn1}
 C {lab_pin.sym} 1320 540 0 0 {name=l78 lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 540 0 0 {name=dp1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 480 0 1 {name=l79 lab=bp1}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 1040 600 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 980 540 0 0 {name=l81 lab=vdr}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 540 0 0 {name=dp2 l=3u w=0.566u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 480 0 1 {name=l82 lab=vdd}
-C {lab_pin.sym} 1720 600 0 1 {name=l83 lab=sp2}
+C {lab_pin.sym} 1720 600 0 1 {name=l83 lab=bp2}
 C {lab_pin.sym} 1660 540 0 0 {name=l84 lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 540 0 0 {name=dn2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 480 0 1 {name=l85 lab=bn2}
@@ -279,7 +279,7 @@ C {lab_pin.sym} 2060 600 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 2000 540 0 0 {name=l87 lab=vdr}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2380 540 0 0 {name=dp3 l=3u w=1.698u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 480 0 1 {name=l88 lab=vdd}
-C {lab_pin.sym} 2400 600 0 1 {name=l89 lab=sp3}
+C {lab_pin.sym} 2400 600 0 1 {name=l89 lab=bp3}
 C {lab_pin.sym} 2340 540 0 0 {name=l90 lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 540 0 0 {name=dn3 l=2u w=1.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 480 0 1 {name=l91 lab=bn3}

@@ -5,24 +5,31 @@
 set headroom_ok = 1
 let worst = 1e3
 set worst_device = "none"
-foreach kind nmos pmos
-  if $kind eq nmos
-    set devices = ( $nmos_devices )
-  else
-    set devices = ( $pmos_devices )
+foreach dev $nmos_devices
+  let margin = abs(@n.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.{$dev}.nsg13_lv_nmos[vdss])
+  foreach ts $sample_times
+    let m_value = -1e3
+    meas tran m_value find margin at=$ts
+    if m_value lt -900
+      set headroom_ok = 0
+    end
+    if m_value lt worst
+      let worst = m_value
+      set worst_device = "$dev at $ts s"
+    end
   end
-  foreach dev $devices
-    let margin = abs(@n.$dev.nsg13_lv_$kind[vds]) - abs(@n.$dev.nsg13_lv_$kind[vdss])
-    foreach ts $sample_times
-      let m_value = -1e3
-      meas tran m_value find margin at=$ts
-      if m_value lt -900
-        set headroom_ok = 0
-      end
-      if m_value lt worst
-        let worst = m_value
-        set worst_device = "$dev at $ts s"
-      end
+end
+foreach dev $pmos_devices
+  let margin = abs(@n.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.{$dev}.nsg13_lv_pmos[vdss])
+  foreach ts $sample_times
+    let m_value = -1e3
+    meas tran m_value find margin at=$ts
+    if m_value lt -900
+      set headroom_ok = 0
+    end
+    if m_value lt worst
+      let worst = m_value
+      set worst_device = "$dev at $ts s"
     end
   end
 end

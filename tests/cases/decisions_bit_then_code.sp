@@ -1,0 +1,37 @@
+decisions: t1 wrong in conversion 1, code wrong in conversion 6
+* expect wrong_decisions = 1
+* expect wrong_codes = 1
+
+* LEVEL, -14 -8 0 8 14 uA for four conversions each
+blevel level 0 v = pwl(floor(time/40n), -1,-14, 0,-14, 1,-8, 2,0, 3,8, 4,14, 10,14)
+
+* COMPARATORS
+bt0 t0 0 v = 1.2*(v(level) > -12)
+* t1 high in conversion 1 at -14 uA
+bt1 t1 0 v = 1.2*((v(level) > -4) + (time > 10n)*(time < 20n))
+bt2 t2 0 v = 1.2*(v(level) > 4)
+bt3 t3 0 v = 1.2*(v(level) > 12)
+
+* CODES, the count of each level from two periods later
+bcount count 0 v = pwl(floor((time - 20n)/40n), -1,0, 0,0, 1,1, 2,2, 3,3, 4,4, 10,4)
+* code 5 for code 1 in conversion 6, registered over 80 ns to 90 ns
+bcode2 code2 0 v = 1.2*(floor((v(count) + 0.5)/4) - 2*floor((v(count) + 0.5)/8) + (time > 80n)*(time < 90n))
+bcode1 code1 0 v = 1.2*(floor((v(count) + 0.5)/2) - 2*floor((v(count) + 0.5)/4))
+bcode0 code0 0 v = 1.2*(floor(v(count) + 0.5) - 2*floor((v(count) + 0.5)/2))
+
+.control
+set num_threads=1
+let tper = 10n
+let nconv = 20
+let vhalf = 0.6
+let levels = vector(5)
+let levels[0] = -14
+let levels[1] = -8
+let levels[2] = 0
+let levels[3] = 8
+let levels[4] = 14
+tran 0.1n 230n 0 0.1n
+.endc
+.include ../../benches/measure/read_codes.inc
+.include ../../benches/measure/decisions.inc
+.end

@@ -1,0 +1,42 @@
+thresholds: the mismatch node takes a new value in every trial
+* expect-absent thr_m12
+* expect-absent thr_m4
+* expect-absent thr_p4
+* expect-absent thr_p12
+* expect-text threshold search: the DC point moved by
+
+* INPUT, in uA, set by each trial
+vlevel level 0 dc 0
+
+* COMPARATORS, ideal at known thresholds in uA
+bt0 t0 0 v = 1.2*(v(level) > -11.3)
+bt1 t1 0 v = 1.2*(v(level) > -4.6)
+bt2 t2 0 v = 1.2*(v(level) > 3.9)
+bt3 t3 0 v = 1.2*(v(level) > 12.7)
+
+.option seed=1
+
+* MISMATCH NODE, a new draw every trial
+* The random source starts every transient after the first at a new value, so the
+* repeat of the first trial does not see the first trial's draw.
+vdraw draw 0 dc 0 trrandom(2 1n 0 10m)
+rdraw draw 0 1k
+
+.control
+set num_threads=1
+set tper = "10n"
+set vhalf = "0.6"
+set drawnode = "draw"
+.endc
+.include ../../benches/measure/threshold_search.inc
+.control
+if $search_ok eq 1
+  echo "thr_m12 = $thr0"
+  echo "thr_m4 = $thr1"
+  echo "thr_p4 = $thr2"
+  echo "thr_p12 = $thr3"
+else
+  echo "thresholds: a trial could not be read"
+end
+.endc
+.end

@@ -1,0 +1,37 @@
+thresholds: node t2 missing
+* expect-absent thr_m12
+* expect-absent thr_m4
+* expect-absent thr_p4
+* expect-absent thr_p12
+* expect-text thresholds: a trial could not be read
+
+* INPUT, in uA, set by each trial
+vlevel level 0 dc 0
+
+* COMPARATORS, ideal at known thresholds in uA
+bt0 t0 0 v = 1.2*(v(level) > -11.3)
+bt1 t1 0 v = 1.2*(v(level) > -4.6)
+bt3 t3 0 v = 1.2*(v(level) > 12.7)
+
+* MISMATCH NODE, fixed
+vdraw draw 0 0.4
+rdraw draw 0 1k
+
+.control
+set num_threads=1
+set tper = "10n"
+set vhalf = "0.6"
+set drawnode = "draw"
+.endc
+.include ../../benches/measure/threshold_search.inc
+.control
+if $search_ok eq 1
+  echo "thr_m12 = $thr0"
+  echo "thr_m4 = $thr1"
+  echo "thr_p4 = $thr2"
+  echo "thr_p12 = $thr3"
+else
+  echo "thresholds: a trial could not be read"
+end
+.endc
+.end

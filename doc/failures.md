@@ -1,0 +1,65 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and its fix. Figures are
+from runs of the benches named, at the corner named, on the schematic.
+
+## Bias reference node and the iref pin
+The first bias cell tied the reference diode to the iref pin and used vbp for the
+mirrors, with nothing joining the two, so every mirror was off (vcmref at 0.12 V).
+A subcircuit cannot give one net two port names. An rppd of about 1 kOhm now joins the
+pin to the diode node.
+
+## Copy ratio from unequal widths
+Copies of W = 2.5 um on a memory device of W = 5 um carried 0.43 of the memory current
+instead of 0.5, a 13% error from narrow-width effects. The memory device is now two
+fingers of the copy's width (ng = 2), which gave 0.4977 at tt.
+
+## Wide single-finger PMOS
+A 40 um PMOS drawn as one finger carried less current than a 20 um one at the same bias,
+so the bank's common-mode mirror gave its outputs twice the intended current. The kit's
+model is not meant for fingers that wide. Every device now has fingers of 10 um or less.
+
+## Common-mode current on the summing nodes
+With the bank fixed at k·J, the copies' common mode followed the memory cell's square law
+and their drain voltage, and both summing nodes of a comparator took 0.2 to 1 uA of the
+same sign. Both clamps then saturated the same way, the difference between them near a
+threshold fell to millivolts, and the latch, whose input pair sat on the clamp outputs,
+was starved at 0.1 V. The tt step test gave wrong codes two conversions after a step.
+A fifth copy now sets the bank's common mode, the threshold offsets are sourced and sunk
+in matched pairs, and the input pair moved to the summing nodes. This changed the
+architecture and is case 14 of the design review.
+
+## Slow common-mode mirror
+Bank devices of 80 um² put about 5 pF on the common-mode mirror node, which then lagged
+the copies by 5 to 8 ns. Devices of 45 um² (L = 3 um) are the compromise in use.
+
+## Hold operating point of the CMFB bench
+A 1 TOhm resistor from gate to drain, as planned, left the memory current in hold 3% off
+its track value at tt, and 100 MOhm left it 20% off at ff_cold, because the dummies are
+on in hold and their gate tunnelling charges the gates. The bench now uses an inductor,
+which sets the operating point exactly and is open over the ac sweep.
+
+## CMFB phase margin in hold
+With a 0.6 pF compensation capacitor the hold loop had 54.8 degrees at tt. At 1.2 pF it
+had 66.6 degrees, which fell to 50 degrees at ss_cold once the CMFB input pair was
+widened for headroom (below). The capacitor is now 1.6 pF.
+
+## Headroom of the threshold sources and the CMFB tail
+At ss_cold, full-scale input, the threshold sources behind the bank cascodes had about
+-5 mV of margin, and the CMFB tail -80 mV. The threshold sources now drain straight into
+the summing nodes, and the CMFB input pair (6/2 um) and its tail and bias diode (6/2 um)
+were widened for lower Vgs and Vdsat.
+
+## CMFB start-up
+With the compensation capacitor to vdd, the CMFB output rode up with the supply ramp and
+sat near vdd, with the steered part of J off. The track loop has a low gain, so the
+sensed common mode was only 25 mV low and the capacitor discharged slowly. It took
+610.8 ns at tt to come within 10 mV. The capacitor now goes to vss and is 1.6 pF, so
+the output starts low, the steered part starts fully on, and the large error that makes
+charges the capacitor quickly. 285.8 ns at tt, and the hold margin rose to 56 to 63
+degrees over the corners.
+
+## Open failures
+- Decisions at ss_cold: the first conversion after a 4 uA step across the ±12 uA
+  thresholds can be wrong. The summing nodes traverse the clamps' dead zone slowly at
+  small net current in the cold slow corner.
