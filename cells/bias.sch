@@ -77,14 +77,14 @@ C {opin.sym} -260 160 0 0 {name=p5 lab=vbnc}
 C {opin.sym} -260 200 0 0 {name=p6 lab=vbp}
 C {opin.sym} -260 240 0 0 {name=p7 lab=vbpc}
 C {opin.sym} -260 280 0 0 {name=p8 lab=vcmref}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=mr l=3u w=9.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=mr l=3u w=9.52u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 60 0 1 {name=l2 lab=vbp}
 C {lab_pin.sym} -40 0 0 0 {name=l3 lab=vbp}
 C {sg13g2_pr/rppd.sym} 0 270 0 0 {name=rin w=0.5u l=2u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
 C {lab_pin.sym} 0 210 0 1 {name=l4 lab=vbp}
 C {lab_pin.sym} 0 330 0 1 {name=l5 lab=iref}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 0 0 0 {name=mj l=3u w=14.25u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 0 0 0 {name=mj l=3u w=13.6u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -60 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 360 60 0 1 {name=l7 lab=vcmref}
 C {lab_pin.sym} 300 0 0 0 {name=l8 lab=vbp}
@@ -92,7 +92,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 340 270 0 0 {name=mrep l=2.7u w=5.6u ng=2 m=1 mod
 C {lab_pin.sym} 360 210 0 1 {name=l9 lab=vcmref}
 C {lab_pin.sym} 360 330 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 300 270 0 0 {name=l11 lab=vcmref}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=mbn1 l=3u w=4.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=mbn1 l=3u w=4.76u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -60 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} 700 60 0 1 {name=l13 lab=vbn}
 C {lab_pin.sym} 640 0 0 0 {name=l14 lab=vbp}
@@ -100,7 +100,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 680 270 0 0 {name=mbn2 l=2u w=6u ng=1 m=1 model=s
 C {lab_pin.sym} 700 210 0 1 {name=l15 lab=vbn}
 C {lab_pin.sym} 700 330 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} 640 270 0 0 {name=l17 lab=vbn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=mbc1 l=3u w=4.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=mbc1 l=3u w=4.76u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 -60 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 1040 60 0 1 {name=l19 lab=vbnc}
 C {lab_pin.sym} 980 0 0 0 {name=l20 lab=vbp}

@@ -143,19 +143,19 @@ C {lab_pin.sym} 1040 210 0 1 {name=l27 lab=iinn}
 C {lab_pin.sym} 1040 330 0 1 {name=l28 lab=iinn}
 C {lab_pin.sym} 980 270 0 0 {name=l29 lab=p1b}
 C {lab_pin.sym} 1130 270 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=jfp l=3u w=7.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=jfp l=3u w=7.48u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -60 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1380 60 0 1 {name=l32 lab=iinp}
 C {lab_pin.sym} 1320 0 0 0 {name=l33 lab=vbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 270 0 0 {name=jfn l=3u w=7.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 270 0 0 {name=jfn l=3u w=7.48u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 210 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 1380 330 0 1 {name=l35 lab=iinn}
 C {lab_pin.sym} 1320 270 0 0 {name=l36 lab=vbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=jsp l=3u w=5.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=jsp l=3u w=5.44u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -60 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1720 60 0 1 {name=l38 lab=iinp}
 C {lab_pin.sym} 1660 0 0 0 {name=l39 lab=vcmfb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 270 0 0 {name=jsn l=3u w=5.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 270 0 0 {name=jsn l=3u w=5.44u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 210 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 1720 330 0 1 {name=l41 lab=iinn}
 C {lab_pin.sym} 1660 270 0 0 {name=l42 lab=vcmfb}

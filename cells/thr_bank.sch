@@ -245,43 +245,43 @@ C {lab_pin.sym} 2740 210 0 1 {name=l60 lab=sn3}
 C {lab_pin.sym} 2740 330 0 1 {name=l61 lab=bn3}
 C {lab_pin.sym} 2680 270 0 0 {name=l62 lab=vbpc}
 C {lab_pin.sym} 2830 270 0 1 {name=l63 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=dr l=3u w=0.566u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=dr l=3u w=0.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 480 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=l65 lab=vdr}
 C {lab_pin.sym} -40 540 0 0 {name=l66 lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 810 0 0 {name=dd l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 810 0 0 {name=dd l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l67 lab=vdr}
 C {lab_pin.sym} 20 870 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} -40 810 0 0 {name=l69 lab=vdr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 540 0 0 {name=dn0 l=3u w=1.698u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 540 0 0 {name=dn0 l=3u w=2.04u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 480 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} 700 600 0 1 {name=l71 lab=bn0}
 C {lab_pin.sym} 640 540 0 0 {name=l72 lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 540 0 0 {name=dp0 l=2u w=1.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 540 0 0 {name=dp0 l=8u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 480 0 1 {name=l73 lab=bp0}
 C {lab_pin.sym} 360 600 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 300 540 0 0 {name=l75 lab=vdr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 540 0 0 {name=dn1 l=3u w=0.566u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 540 0 0 {name=dn1 l=3u w=0.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 480 0 1 {name=l76 lab=vdd}
 C {lab_pin.sym} 1380 600 0 1 {name=l77 lab=bn1}
 C {lab_pin.sym} 1320 540 0 0 {name=l78 lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 540 0 0 {name=dp1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 540 0 0 {name=dp1 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 480 0 1 {name=l79 lab=bp1}
 C {lab_pin.sym} 1040 600 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 980 540 0 0 {name=l81 lab=vdr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 540 0 0 {name=dp2 l=3u w=0.566u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 540 0 0 {name=dp2 l=3u w=0.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 480 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 1720 600 0 1 {name=l83 lab=bp2}
 C {lab_pin.sym} 1660 540 0 0 {name=l84 lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 540 0 0 {name=dn2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 540 0 0 {name=dn2 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 480 0 1 {name=l85 lab=bn2}
 C {lab_pin.sym} 2060 600 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 2000 540 0 0 {name=l87 lab=vdr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2380 540 0 0 {name=dp3 l=3u w=1.698u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 540 0 0 {name=dp3 l=3u w=2.04u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 480 0 1 {name=l88 lab=vdd}
 C {lab_pin.sym} 2400 600 0 1 {name=l89 lab=bp3}
 C {lab_pin.sym} 2340 540 0 0 {name=l90 lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 540 0 0 {name=dn3 l=2u w=1.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 540 0 0 {name=dn3 l=8u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 480 0 1 {name=l91 lab=bn3}
 C {lab_pin.sym} 2740 600 0 1 {name=l92 lab=vss}
 C {lab_pin.sym} 2680 540 0 0 {name=l93 lab=vdr}

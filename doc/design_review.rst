@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work, by reviewers who worked concrete cases
-through it by hand. A second review of the plan added cases 10 to 13. Cases 14 and 15
+through it by hand. A second review of the plan added cases 10 to 13. Cases 14 to 16
 came out of simulation of the first cut, changed the architecture, and were put
 through the same review. Each row names the run or row of the sign-off configuration
 that covers it. Rows of the configuration are run by ``signoff run signoff/citmora.toml``.
@@ -135,6 +135,13 @@ that covers it. Rows of the configuration are run by ``signoff run signoff/citmo
        the copies by 5 to 8 ns, so the first conversion after a step could be wrong.
      - medium
      - Bank devices of L = 3 um and 45 um², a compromise between the mirror's speed and
-       the bank's share of threshold mismatch. First conversions after a step across the
-       ±12 uA thresholds still fail at ss_cold; that row is on the pending list.
+       the bank's share of threshold mismatch.
      - ``decisions`` row at ss_cold
+   * - 16
+     - In simulation, the threshold offsets, narrow PMOS against a wide reference, moved
+       with the process corner, and the ±12 uA thresholds spread from -11.5 to -13.4 uA,
+       which left ff_cold 0.7 uA of margin in the steps bench.
+     - high
+     - The reference and the threshold sources are whole numbers of one 0.68 um finger;
+       the sinks are 8 um long.
+     - ``decisions`` and ``steps_codes`` rows at ff_cold

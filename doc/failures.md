@@ -59,7 +59,18 @@ the output starts low, the steered part starts fully on, and the large error tha
 charges the capacitor quickly. 285.8 ns at tt, and the hold margin rose to 56 to 63
 degrees over the corners.
 
+## Threshold spread over the corners
+The ±12 uA thresholds sat at -11.5, -12.5 and -13.4 uA at ss_cold, tt and ff_cold (DC
+crossing of the summing nodes), and ff_cold gave two wrong codes in the steps bench. The
+threshold offsets were drawn as 0.57 um PMOS against a 9.5 um single-finger reference,
+so narrow-width effects changed their ratio with the process corner, and the matching
+sinks took 6 to 9% more than their replica through channel-length modulation at L = 2 um.
+The reference and every mirror on vbp are now fingers of 0.68 um, each threshold source
+is a whole number of those fingers, and the sinks and their diode are 8 um long. The
+crossings moved to -11.65 to -12.02 uA over the four corners, and ff_cold decides every
+step right.
+
 ## Open failures
-- Decisions at ss_cold: the first conversion after a 4 uA step across the ±12 uA
-  thresholds can be wrong. The summing nodes traverse the clamps' dead zone slowly at
-  small net current in the cold slow corner.
+- Threshold mismatch: the sigma rows read 0.54 to 1.03 uA against 0.6666. A DC estimate
+  of the thresholds over 16 seeds gives 0.35 uA, so most of the spread comes from the
+  decision itself (latch input pair, clamps and their dynamics), which is being measured.
