@@ -235,10 +235,8 @@ proc run_selftest {} {
     file delete -force $base
     file mkdir [file join $base cases]
 
-    set decks {
-        selftest_right {runner self-check, right expectation
-* expect current_ma = 0.5
-v1 a 0 1
+    # One divider, 0.5 mA, judged against a right and a wrong expectation.
+    set divider {v1 a 0 1
 r1 a 0 2k
 .control
 set num_threads=1
@@ -248,18 +246,9 @@ echo "current_ma = $&current"
 .endc
 .end
 }
-        selftest_wrong {runner self-check, wrong expectation
-* expect current_ma = 1 +- 0.01
-v1 a 0 1
-r1 a 0 2k
-.control
-set num_threads=1
-op
-let current = -i(v1)*1e3
-echo "current_ma = $&current"
-.endc
-.end
-}
+    set decks [list \
+        selftest_right "runner self-check, right expectation\n* expect current_ma = 0.5\n$divider" \
+        selftest_wrong "runner self-check, wrong expectation\n* expect current_ma = 1 +- 0.01\n$divider" \
         selftest_broken {runner self-check, deck that cannot run
 * expect-absent current_ma
 * expect-text current_ma
@@ -270,8 +259,7 @@ r1 a 0 2k
 op
 .endc
 .end
-}
-    }
+}]
     foreach {name text} $decks {
         set handle [open [file join $base cases $name.sp] w]
         puts -nonewline $handle $text

@@ -19,7 +19,31 @@ at its common mode by a CMFB loop. Everything else is plain.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is extracted yet), from the clean-clone CI
+run of commit 4a21247 on 2026-12-24 (`signoff run signoff/citmora.toml`, spec/table.md of
+that run). Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and
+ff_cold (1.32 V, 0 C). The worst value over the corners a row is judged at is given.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Ramp, codes out of order or missing | 0 | 0 codes | tt | met, schematic |
+| Steps, wrong registered codes at 80 MS/s | 0 | 0 codes | all four corners | met, schematic |
+| Steps, wrong comparator decisions at 80 MS/s | 0 | 0 | all four corners | met, schematic |
+| Steps at 120 MS/s (stretch) | 0 | 8 codes | ss_cold | missed, schematic |
+| Threshold at -12, -4, +4, +12 uA | ±1 uA | -11.925, -3.975, 3.975, 11.925 uA | tt | met, schematic |
+| Threshold sigma, -4 uA | 0.6666 uA | 0.517 uA | ss_cold, 30 samples | met, schematic |
+| Threshold sigma, +12 uA | 0.6666 uA | 0.624 uA | ss_cold, 30 samples | met, schematic |
+| Threshold sigma, +4 uA | 0.6666 uA | 0.723 uA | ss_cold, 30 samples | missed, schematic (pending) |
+| Threshold sigma, -12 uA | 0.6666 uA | 0.794 uA | ss_cold, 30 samples | missed, schematic (pending) |
+| Held-current error | 0.3 uA | 0.174 uA | ss_cold | met, schematic |
+| Held-current error (stretch) | 0.15 uA | 0.174 uA | ss_cold | missed, schematic |
+| CMFB phase margin, track and hold | 55 deg | 56.9 deg | ss_cold, hold | met, schematic |
+| CMFB start-up after the supply ramp | 500 ns | 335.8 ns | ff_cold | met, schematic |
+| Headroom at full-scale input | 0 mV | 9.5 mV | ss_cold | met, schematic |
+| Power, encoder included | 1.0 mW | 0.327 mW | tt | met, schematic |
+| Model, encoder bench, reset test, flow | | not measured | | not built yet (pending) |
+
+The run took 22 min 42 s on 8 cores, of which the specification rows took 1,319 s.
 
 ## Using it
 
@@ -51,7 +75,7 @@ renews the records under runs/, which are kept outside CI.
 
 The six analog schematics were first typed out by a short script from a SPICE listing of
 the first cut. That script is not kept, and the schematics have been edited as schematics
-since. The clock driver was drawn in xschem. The encoder's SPICE netlist is made by the
+since. The encoder's SPICE netlist is made by the
 build and is never committed.
 
 ## Not built yet

@@ -71,6 +71,9 @@ crossings moved to -11.65 to -12.02 uA over the four corners, and ff_cold decide
 step right.
 
 ## Open failures
-- Threshold mismatch: the sigma rows read 0.54 to 1.03 uA against 0.6666. A DC estimate
-  of the thresholds over 16 seeds gives 0.35 uA, so most of the spread comes from the
-  decision itself (latch input pair, clamps and their dynamics), which is being measured.
+- Threshold mismatch: in the clean-clone CI run of commit 4a21247 the sigma rows read
+  0.50 to 0.52 uA (-4 uA), 0.65 to 0.72 uA (+4 uA), 0.62 uA (+12 uA) and 0.77 to 0.79 uA
+  (-12 uA) against 0.6666, so the -12 uA row and the +4 uA row at ss_cold are missed. A DC
+  estimate of the summing-node crossing over 16 seeds gives 0.35 uA, and transient
+  threshold searches with mismatch in the comparators alone move the thresholds by about
+  0.1 uA over 8 seeds, so the cause of the rest is not found yet.
