@@ -77,3 +77,8 @@ step right.
   estimate of the summing-node crossing over 16 seeds gives 0.35 uA, and transient
   threshold searches with mismatch in the comparators alone move the thresholds by about
   0.1 uA over 8 seeds, so the cause of the rest is not found yet.
+- Input time constant: runs/input_tau (run of 2026-12-24) gives 5.07 ns at ss_hot from the
+  63% point of a 1 uA step, over the 4.8 ns budget, and 4.28 ns from the -3 dB point. The
+  response is not single-pole: the switch's on-resistance into the gate capacitance adds
+  about 0.9 ns. A 4 uA step still settles to 0.59 uA within the 9.0 ns track phase, inside
+  the 0.65 uA settling budget.
