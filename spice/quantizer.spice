@@ -15,7 +15,6 @@ xcomp2 vdd vss xp2 xn2 rst t2 comparator
 xcopy3 vss gp gn vbnc xp3 xn3 mem_copy
 xcomp3 vdd vss xp3 xn3 rst t3 comparator
 
-
 * common-mode copy, the bank's reference
 xcopycm vss gp gn vbnc cm cm mem_copy
 xbank vdd vss vbp vbpc cm xp3 xp2 xp1 xp0 xn3 xn2 xn1 xn0 thr_bank
