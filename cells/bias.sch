@@ -10,8 +10,8 @@ T {VBN} 620 -130 0 0 0.3 0.3 {}
 T {VBNC} 960 -130 0 0 0.3 0.3 {}
 T {VBPC} 1300 -130 0 0 0.3 0.3 {}
 T {DECOUPLING} -60 410 0 0 0.3 0.3 {}
-T {reference diode at 10 uA, L=3u for matching and
-0.3 V overdrive} -40 80 0 0 0.2 0.2 {}
+T {reference diode at 10 uA, L=3u for matching;
+14 fingers of 0.68 um, the threshold sources' unit} -40 80 0 0 0.2 0.2 {}
 T {about 1 kOhm, isolates the pin from the mirror
 node} -40 350 0 0 0.2 0.2 {}
 T {J of 15 uA into the replica} 300 80 0 0 0.2 0.2 {}
