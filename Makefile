@@ -13,7 +13,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build ramp
 
-build: tools $(NETLISTS) $(ENCODER)
+LAYOUT := build/layout/comparison_cell.gds
+PYTHON_EXE ?= python3
+
+build: tools $(NETLISTS) $(ENCODER) $(LAYOUT)
 
 tools:
 	@tclsh scripts/check_tools.tcl
@@ -25,21 +28,56 @@ $(ENCODER) build/encoder/encoder.v &: rtl/encoder.sv scripts/synth_encoder.tcl
 	mkdir -p build/encoder
 	yosys -q -l build/encoder/yosys.log -c scripts/synth_encoder.tcl
 
+# LAYOUT of the comparison cell. Magic waits at its prompt after an error, so it reads /dev/null.
+.PHONY: layout render
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/comparison_cell.tcl layout/extblock.py
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/comparison_cell.tcl < /dev/null > build/layout/magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# The layout picture for the documents, made on request
+render: doc/comparison_cell.png
+
+doc/comparison_cell.png: $(LAYOUT) layout/render.py
+	$(PYTHON_EXE) layout/render.py $(LAYOUT) $@
+
 # The locked limits are copied, never edited.
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # MAIN JOB: the slow ramp at the typical corner
+RAMP_LOG ?= build/signoff/citmora.sim.ramp/spec/ramp/tt/run.log
+
 ramp: build
 	signoff sim signoff/citmora.toml ramp --corner tt
-	@grep -h '^codes' build/signoff/citmora.sim.ramp/spec/ramp/tt/run.log
+	@$(MAKE) --no-print-directory ramp-codes
+
+# ngspice echoes a vector inside the quotes of its echo, so the code line reads "codes ...".
+.PHONY: ramp-codes
+ramp-codes:
+	@grep -hE '^"?codes ' $(RAMP_LOG) | sed -e 's/^"//' -e 's/"$$//' | grep . \
+		|| { echo "ramp-codes: no code line in $(RAMP_LOG)" >&2; exit 1; }
 
 # TESTS
+# The ramp's code line is printed from the signoff run's own log, so CI proves the
+# main job's print step without a second ramp.
 test: build test-own signoff
+	@$(MAKE) --no-print-directory ramp-codes RAMP_LOG=build/signoff/citmora/spec/ramp/tt/run.log
 
-test-own: build
+test-own: build test-rules
 	tclsh tests/run_tests.tcl --selftest
 	tclsh tests/run_tests.tcl
+	tclsh scripts/mismatch_budget.tcl --selftest
+	tclsh tests/run_headroom_tests.tcl
+
+# layout/rules.py, the project's own measure of LU.b and the wide-line spacing
+.PHONY: test-rules
+test-rules:
+	tclsh tests/run_rules_tests.tcl
 
 signoff: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -66,3 +104,38 @@ runs/%/result.txt:
 	cd $(RUNDIR)/$* && ngspice -b $*.sp > $*.log 2>&1
 	{ echo "run $$(date -u +%F), $$(ngspice -v | grep -o 'ngspice-[0-9.]*' | head -1)"; \
 		grep '^$*:' $(RUNDIR)/$*/$*.log; } > $@
+
+# CROSSINGS of the specification's ranges, recorded outside CI
+CROSSINGS := ss_cold_hv ff_hot_lv sf_cold sf_hot fs_cold fs_hot ss_hot_bcs ss_cold_bcs ff_cold_wcs
+CROSSING_BENCHES := steps cmfb startup headroom hold
+CROSSING_LINES := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=$(RUNDIR)/crossings/$(crossing).%.txt))
+
+# Two simulations at a time, because the machine is shared.
+.PHONY: crossings
+crossings: build
+	rm -rf $(RUNDIR)/crossings
+	$(MAKE) --no-print-directory -j2 runs/crossings/result.txt
+
+runs/crossings/result.txt: $(CROSSING_LINES)
+	{ echo "run $$(date -u +%F), $$(ngspice -v | grep -o 'ngspice-[0-9.]*' | head -1)"; \
+		cat $^; } > $@
+	@! grep -qE ': no figure|not measured' $@ \
+		|| { echo "crossings: a bench failed or printed no figure, see $@" >&2; exit 1; }
+
+# One line for each crossing and bench, with signoff's verdict on each row of the bench.
+# A run that fails still gets its line, so the sim's own exit status is not used.
+$(RUNDIR)/crossings/%.txt: runs/crossings/crossings.toml
+	@mkdir -p $(@D)
+	@set -- $(subst ., ,$*); \
+	signoff sim runs/crossings/crossings.toml $$2 --corner $$1 --samples 0 -j 1 \
+		--out $(RUNDIR)/crossings/$* > $(RUNDIR)/crossings/$*.log 2>&1; \
+	rows=$$(awk '/^row /{sub(/^row /, ""); printf "%s%s", (n++ ? " | " : ""), $$0}' \
+		$(RUNDIR)/crossings/$*.log); \
+	if [ -n "$$rows" ]; then echo "$$1 $$2: $$rows"; \
+	else echo "$$1 $$2: no figure, $$(tail -n 1 $(RUNDIR)/crossings/$*.log)"; fi > $@
+
+# MISMATCH BUDGET, recorded outside CI: each cell group alone with mismatch, against
+# the 30-sample rows of the last `signoff run signoff/citmora.toml`
+.PHONY: mismatch-budget
+mismatch-budget: build
+	tclsh scripts/mismatch_budget.tcl

@@ -44,6 +44,12 @@ xc3 vss gp gn vbnc xsum xsum mem_copy
 xc4 vss gp gn vbnc xsum xsum mem_copy
 xc5 vss gp gn vbnc xsum xsum mem_copy
 
+* ESTIMATED WIRING of the opened cell
+xwdp iinp vss cparasitic C=20f
+xwdn iinn vss cparasitic C=20f
+xwgp gp vss cparasitic C=15f
+xwgn gn vss cparasitic C=15f
+
 vhold hold_state 0 {hold}
 
 .control

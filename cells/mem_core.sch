@@ -11,7 +11,6 @@ T {DRAIN DUMMIES} 960 -130 0 0 0.3 0.3 {}
 T {FIXED J} 1300 -130 0 0 0.3 0.3 {}
 T {STEERED J} 1640 -130 0 0 0.3 0.3 {}
 T {CM SENSE} 1980 -130 0 0 0.3 0.3 {}
-T {WIRING} 2320 -130 0 0 0.3 0.3 {}
 T {memory, 15 um2 trades mismatch against the input
 time constant} -40 80 0 0 0.2 0.2 {}
 T {memory, matched to mp} -40 350 0 0 0.2 0.2 {}
@@ -30,10 +29,6 @@ T {steered part of J} 1660 350 0 0 0.2 0.2 {}
 T {CM sense, about 100 kOhm keeps the input gain near
 0.82} 2000 80 0 0 0.2 0.2 {}
 T {CM sense} 2000 350 0 0 0.2 0.2 {}
-T {estimated input wiring} 2340 80 0 0 0.2 0.2 {}
-T {estimated input wiring} 2340 350 0 0 0.2 0.2 {}
-T {estimated gate wiring} 2680 80 0 0 0.2 0.2 {}
-T {estimated gate wiring} 2680 350 0 0 0.2 0.2 {}
 N 20 -30 20 -60 {lab=iinp}
 N 20 30 20 60 {lab=vss}
 N -20 0 -40 0 {lab=gp}
@@ -86,14 +81,6 @@ N 2040 -30 2040 -60 {lab=iinp}
 N 2040 30 2040 60 {lab=vcms}
 N 2040 240 2040 210 {lab=iinn}
 N 2040 300 2040 330 {lab=vcms}
-N 2380 -30 2380 -60 {lab=iinp}
-N 2380 30 2380 60 {lab=vss}
-N 2380 240 2380 210 {lab=iinn}
-N 2380 300 2380 330 {lab=vss}
-N 2720 -30 2720 -60 {lab=gp}
-N 2720 30 2720 60 {lab=vss}
-N 2720 240 2720 210 {lab=gn}
-N 2720 300 2720 330 {lab=vss}
 C {iopin.sym} -260 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -260 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -260 80 0 0 {name=p3 lab=iinp}
@@ -165,15 +152,3 @@ C {lab_pin.sym} 2040 60 0 1 {name=l44 lab=vcms}
 C {sg13g2_pr/rppd.sym} 2040 270 0 0 {name=rsn w=0.5u l=200u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
 C {lab_pin.sym} 2040 210 0 1 {name=l45 lab=iinn}
 C {lab_pin.sym} 2040 330 0 1 {name=l46 lab=vcms}
-C {sg13g2_pr/cap_cpara.sym} 2380 0 0 0 {name=cwp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2380 -60 0 1 {name=l47 lab=iinp}
-C {lab_pin.sym} 2380 60 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2380 270 0 0 {name=cwn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2380 210 0 1 {name=l49 lab=iinn}
-C {lab_pin.sym} 2380 330 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2720 0 0 0 {name=cgp model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2720 -60 0 1 {name=l51 lab=gp}
-C {lab_pin.sym} 2720 60 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2720 270 0 0 {name=cgn model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2720 210 0 1 {name=l53 lab=gn}
-C {lab_pin.sym} 2720 330 0 1 {name=l54 lab=vss}

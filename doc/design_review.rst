@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work, by reviewers who worked concrete cases
 through it by hand. A second review of the plan added cases 10 to 13. Cases 14 to 16
 came out of simulation of the first cut, changed the architecture, and were put
-through the same review. Each row names the run or row of the sign-off configuration
+through the same review. Cases 17 to 23 came from a review of the first cut on
+transistors (its netlists, benches and a clean-clone run), and cases 24 to 29 from a
+review of the changed comparator, worked by hand from the specification and the
+changed plan alone. Each row names the run or row of the sign-off configuration
 that covers it. Rows of the configuration are run by ``signoff run signoff/citmora.toml``.
 
 .. list-table::
@@ -145,3 +148,102 @@ that covers it. Rows of the configuration are run by ``signoff run signoff/citmo
      - The reference and the threshold sources are whole numbers of one 0.68 um finger;
        the sinks are 8 um long.
      - ``decisions`` and ``steps_codes`` rows at ff_cold
+   * - 17
+     - Each summing node of a comparator was clamped on its own. Copy and bank mismatch
+       leave a common-mode current of a few hundred nA on both nodes, both clamps then
+       sat on the same side, and the comparator decided on the sign of one node's
+       current. With mismatch, a comparator alone tripped at a difference of twice the
+       common-mode current.
+     - high
+     - The comparator now has a common-mode path of its own (100 kOhm rppd from each
+       summing node to a replica-inverter node) and a clamp across the pair (two NMOS
+       from xp to xn), driven by a pair that sees only xp - xn. A path between the two
+       nodes can never reverse the sign of xp - xn and carries no common mode. The
+       latch input pair keeps a bias current in reset, so its channel charge is not
+       drawn from the summing nodes at release.
+     - ``mismatch_*`` rows at tt and ss_cold; ``runs/mismatch_budget``
+   * - 18
+     - Threshold mismatch rows missed at ss_cold (0.79 uA on the -12 uA threshold).
+     - high
+     - Case 17 fixes the interaction. The copies set the remaining floor (gm times
+       sigma VT of copy against memory, about 0.39 uA referred to the input).
+     - ``mismatch_*`` rows; ``runs/mismatch_budget``
+   * - 19
+     - The steps bench moved the input 4 uA at a time, so the first conversion after a
+       large step was never measured.
+     - medium
+     - A step-residue bench steps the input by 4, 8, 16 and 32 uA both ways and prints
+       the residue of the first conversion, referred to the input. It is a stretch row
+       of the project's own at 1.5 uA for 32 uA.
+     - ``step_residue_32`` row (stretch)
+   * - 20
+     - CMFB phase margin in hold was 56.9 degrees at ss_cold, 1.9 degrees over the limit
+       before any wiring of the drawn cell.
+     - medium
+     - An rppd of about 8 kOhm in series with the compensation cmim adds a zero near
+       unity gain. Hold margin is 70.6 degrees at ss_cold on the schematic.
+     - ``cmfb_phase_margin`` row, extracted
+   * - 21
+     - Headroom was 9.5 mV at ss_cold.
+     - medium
+     - The CMFB input pair is 12/2 um for a lower Vgs, and the summing nodes' common
+       mode is set by the comparator's replica node. The headroom bench now also reads
+       the clamp-control tails and a zero-input point.
+     - ``headroom`` row
+   * - 22
+     - The pending list held a fifth planted fault with no basis in the specification.
+     - low
+     - The row is gone. The layout fault and a circuit fault come with this change.
+     - ``faults`` check
+   * - 23
+     - ``make``, the main job, ended with an error on a clean clone, because ngspice
+       prints the code line with a leading quote.
+     - high
+     - The print step reads the code line with or without the quote, fails when it
+       finds none, and runs in ``make test`` on the ramp log of the sign-off run.
+     - CI, through ``make test``
+   * - 24
+     - Review of the changed comparator: with a common-mode resistor of 190 kOhm, the
+       node pole was slower than the track phase and the first conversion after a
+       step across a threshold could be decided on the previous level.
+     - high
+     - The common-mode resistors are 100 kOhm, which halves the node time constant
+       (the latch offset is then about 0.09 uA referred to the input).
+     - ``decisions`` and ``steps_codes`` rows, extracted
+   * - 25
+     - Review: the summing nodes' common mode moves with the common-mode current times
+       the resistor, and the headroom bench never ran at zero input.
+     - high
+     - 100 kOhm resistors, the replica node raised to about 0.56 V at ss_cold, and a
+       zero-input point in the headroom bench.
+     - ``headroom`` row
+   * - 26
+     - Review: the clamp loop's stability was not shown. A bench of its own then found
+       margins down to -16 degrees with a real copy on the summing nodes.
+     - medium
+     - The clamp is driven by a resistively loaded pair (gain about 14) and an
+       inverter with a Miller capacitor and nulling resistor (48 fF, 36 kOhm). A
+       command bench opens the loop at the clamp's gate and measures it by Tian's
+       method at seven differences from 0.3 to 12 uA.
+     - ``clamp_phase_margin`` row (the project's own, 45 degrees)
+   * - 27
+     - Review: the drawn cell's estimated wire loads were removed from the schematics,
+       so the schematic runs read optimistic.
+     - medium
+     - The locked rows simulate the extracted cell, which brings its own loads. The
+       schematic parts keep their estimates in the quantizer netlist. Runs with
+       ``--schematic`` are used for design only.
+     - every locked row, extracted
+   * - 28
+     - Review: the comparator-alone mismatch figures came from ideal current sources
+       with 20 fF loads.
+     - low
+     - Those runs only guided the design. The figures quoted are the quantizer's own
+       threshold searches.
+     - ``mismatch_*`` rows
+   * - 29
+     - Review: the clamp-control loads hung on vbp, the bank's gate line, and their
+       switching kicked the threshold sources.
+     - low
+     - The loads are rppd resistors to vdd, and the comparator has no bias line but vbn.
+     - ``thresholds`` and ``steps`` rows

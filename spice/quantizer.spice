@@ -9,14 +9,26 @@ xcell vdd vss iinp iinn p1 p1b rst vbp vbn vbnc vcmref xp0 xn0 t0 gp gn comparis
 
 * thresholds -4, +4 and +12 uA
 xcopy1 vss gp gn vbnc xp1 xn1 mem_copy
-xcomp1 vdd vss xp1 xn1 rst t1 comparator
+xcomp1 vdd vss xp1 xn1 rst t1 vbn comparator
 xcopy2 vss gp gn vbnc xp2 xn2 mem_copy
-xcomp2 vdd vss xp2 xn2 rst t2 comparator
+xcomp2 vdd vss xp2 xn2 rst t2 vbn comparator
 xcopy3 vss gp gn vbnc xp3 xn3 mem_copy
-xcomp3 vdd vss xp3 xn3 rst t3 comparator
+xcomp3 vdd vss xp3 xn3 rst t3 vbn comparator
 
 * common-mode copy, the bank's reference
 xcopycm vss gp gn vbnc cm cm mem_copy
 xbank vdd vss vbp vbpc cm xp3 xp2 xp1 xp0 xn3 xn2 xn1 xn0 thr_bank
+
+* ESTIMATED WIRING, schematic parts
+* The drawn cell's own nets get their loads from its extraction.
+xwgp gp vss cparasitic C=15f
+xwgn gn vss cparasitic C=15f
+xwp1 xp1 vss cparasitic C=10f
+xwn1 xn1 vss cparasitic C=10f
+xwp2 xp2 vss cparasitic C=10f
+xwn2 xn2 vss cparasitic C=10f
+xwp3 xp3 vss cparasitic C=10f
+xwn3 xn3 vss cparasitic C=10f
+
 xenc clkd rst_n t3 t2 t1 t0 code2 code1 code0 vdd vss encoder
 .ends quantizer

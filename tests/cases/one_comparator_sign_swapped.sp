@@ -1,0 +1,25 @@
+one comparator: deciding at -4 uA where +4 uA is asked, so the eight conversions at 2 uA are wrong
+* expect wrong_decisions = 8
+
+* LEVEL, 2 6 6 2 uA for four conversions each
+blevel level 0 v = pwl(floor(time/40n), -1,2, 0,2, 1,6, 2,6, 3,2, 10,2)
+
+* COMPARATOR
+bt t 0 v = 1.2*(v(level) > -4)
+
+.control
+set num_threads=1
+let tper = 10n
+let nconv = 16
+let vhalf = 0.6
+let threshold = 4
+let levels = vector(4)
+let levels[0] = 2
+let levels[1] = 6
+let levels[2] = 6
+let levels[3] = 2
+set decision = t
+tran 0.1n 170n 0 0.1n
+.endc
+.include ../../benches/measure/one_comparator.inc
+.end

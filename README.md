@@ -7,6 +7,13 @@ from 1.08 to 1.32 V and 0 to 70 C, untrimmed. Its one technique is a fully diffe
 NMOS current memory cell with half-size dummy switches on both gates and both drains, held
 at its common mode by a CMFB loop. Everything else is plain.
 
+Each comparator compares the difference of its two summing-node currents. A 100 kOhm
+rppd from each summing node to a replica-inverter node carries the pair's common-mode
+current, and a clamp between the two nodes limits their difference at large inputs
+without ever carrying common mode or reversing the sign. The memory cell, its CMFB
+amplifier, one copy and the -12 uA comparator form the comparison cell, which is drawn
+in Magic and simulated extracted in every locked row.
+
 ```
  iinp, iinn ──► mem_core ──gp,gn──┬──► mem_copy ──xp0,xn0──► comparator ──t0─┐
  (Mp, Mn, gate switches,          ├──► mem_copy ──xp1,xn1──► comparator ──t1─┤
@@ -55,10 +62,14 @@ and the configuration prints SIGNOFF OPEN.
 | Command | What it does |
 |---|---|
 | `make` | Netlists the xschem cells, maps the encoder onto the kit's standard cells, and runs the main job, the ramp at the typical corner, printing its code sequence |
-| `make test` | The project's own tests (tests/run_tests.tcl), then `signoff run` on every configuration in signoff/ |
+| `make test` | The project's own tests (tests/run_tests.tcl), then `signoff run` on every configuration in signoff/, then prints the ramp's code sequence from the log of that run |
 
 `make lock` copies the locked limits into signoff/ (they are never edited), and `make runs`
-renews the records under runs/, which are kept outside CI.
+renews the records under runs/, which are kept outside CI. `make crossings` runs the short
+benches once at the crossings of the specification's ranges (runs/crossings/crossings.toml)
+and records signoff's verdict on each of their rows in runs/crossings/result.txt. Both
+`make` and `make test` print the code sequence through `make ramp-codes`, which reads the
+ramp's log from RAMP_LOG and fails when the log holds no code line.
 
 ## Sources
 
@@ -66,23 +77,27 @@ renews the records under runs/, which are kept outside CI.
 |---|---|
 | cells/ | Leaf cells as xschem schematics, one block a file |
 | spice/ | comparison_cell and quantizer, hand-written SPICE |
+| layout/ | comparison_cell.tcl, the Magic script of the drawn cell, and rules.py, the project's own measure of two kit rules |
 | rtl/ | The encoder in SystemVerilog; scripts/synth_encoder.tcl maps it with Yosys |
 | benches/ | One ngspice deck a bench; benches/measure/ holds the measurements they include |
-| signoff/ | citmora.toml, the locked limits, and the pending list |
-| tests/ | Tests of the measurements, on synthetic signals, and the encoder's transistor-level smoke deck |
-| runs/ | Recorded runs: the gate switch's Vt against L at ss_cold, the input time constant at ss_hot |
+| signoff/ | citmora.toml, comparison_cell.toml (the drawn cell, kind analog), the locked limits, and the pending list |
+| tests/ | Tests of the measurements on synthetic signals, the rules script on small drawn layouts, the headroom bench's device search, the encoder's transistor-level smoke deck, and the planted faults (tests/faults) |
+| runs/ | Recorded runs: the gate switch's Vt against L at ss_cold, the input time constant at ss_hot, the short benches at the crossings, and the mismatch budget by cell group |
 | doc/ | The design review table and the design failure notes |
 
 The six analog schematics were first typed out by a short script from a SPICE listing of
 the first cut. That script is not kept, and the schematics have been edited as schematics
-since. The encoder's SPICE netlist is made by the
-build and is never committed.
+since. The comparator's schematic was written again by hand for its second design. The
+encoder's SPICE netlist and the layout's GDS are made by the build and never committed.
+
+Tcl is the project's script language. The rules script (layout/rules.py) and the layout's
+EXTBlock pass and picture are Python, because Tcl cannot read a GDS without Magic, and
+KLayout's Python ($PYTHON_EXE, which .ci/run checks) reads it and has exact polygon and
+edge-pair operations.
 
 ## Not built yet
 
 The real-number model, the encoder's self-checking bench, its reset test in Icarus, its
-run through the kit's OpenROAD flow, the Magic layout of the comparison cell with its
-analog configuration, and the planted faults are not built yet. Each stands in
-signoff/pending. The specification asks for a script of the project's own that measures
-the kit's rules LU.b and the wide-line spacing; it belongs with the layout and is not
-written yet.
+run through the kit's OpenROAD flow, and the two planted faults that come with them (one
+that moves a figure of the model, one in the encoder) are not built yet. Each stands in
+signoff/pending.

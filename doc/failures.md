@@ -70,6 +70,79 @@ is a whole number of those fingers, and the sinks and their diode are 8 um long.
 crossings moved to -11.65 to -12.02 uA over the four corners, and ff_cold decides every
 step right.
 
+## Comparator decided on one node's current
+In the first cut each summing node had its own clamp (an inverter and a complementary
+follower pair to the rails). With copy and bank mismatch, both nodes of a comparator
+carried a common-mode current of a few hundred nA, both clamps sat on the same side, and
+the difference between xp and xn collapsed. The comparator alone, with mismatch and a
+common-mode current icm into both nodes, tripped at a difference of about 2*icm (runs of
+the comparator with ideal current sources at tt, 8 seeds). The comparator now has a
+common-mode path to a replica-inverter node and a clamp across the pair, driven by a pair
+that sees only the difference. Its trip then moved by tens of nA per uA of common-mode
+current. This changed the architecture and is case 17 of the design review.
+
+## Clamp control that never steered
+The first clamp-control pair had a tail of exactly two loads, so both outputs sat in
+triode and nothing steered. With the tail at about 1.3 loads at ss_cold the outputs hovered
+near the driver's trip point and the clamp barely turned on (the pair reached 490 mV at
+ss_cold, +16 uA). Moving the loads to vbpc, mirrored from the same reference as the tail,
+fixed the ratio but not the loop (below).
+
+## Latch charge drawn from the summing nodes
+With the latch tail switched by en, the input pair's channel charge appeared at the release
+and was drawn from the summing nodes, which now have only the 100 kOhm common-mode path.
+Their common mode sagged 40 to 90 mV in the decision window and copy cascodes left
+saturation at ss_cold. The tail is now biased from vbn and conducts in reset too. Once the
+latch has resolved, no branch above the tail conducts, so it sits at zero current and zero
+Vds. The headroom bench leaves it out for that reason (case 21 of the design review).
+
+## Clamp loop unstable
+A bench that opens the clamp loop at the clamp's gate (Tian's method, a real copy on the
+summing nodes) found margins from -16 to 26 degrees with the pair on current-source loads
+and a skewed inverter. Attempts, each run on that bench at the four corners:
+- a Miller capacitor of 20 fF across the inverter gave 59 degrees, but the 1.43 uA loads
+  slewed it so slowly that the clamp handed over 15 ns late after a full-scale step, and
+  headroom fell to -189 mV (-151 mV with 5 fF);
+- a quarter of the control current, or stacks of two and four reference-length devices,
+  gave 68 degrees or more where the clamp engaged, but at ff_cold or ss_cold the tail to
+  load ratio inverted and the clamp never engaged;
+- resistive degeneration of the pair widened the dead zone and left 0 to 38 degrees;
+- a resistively loaded pair driving the clamp directly gave 85 degrees or more, but its
+  gain is capped near 14 by the 0.5 V resting drop, so the pair reached 300 to 440 mV at
+  12 uA, outside the summing nodes' window of about +-105 mV at ss_cold.
+The design kept is the resistively loaded pair followed by a balanced inverter, with a
+Miller capacitor and a nulling resistor across the inverter (48 fF, 36 kOhm). It gives 45
+degrees or more at every corner and difference, holds the pair within 45 to 103 mV at
+12 uA, and hands over fast enough after a full-scale step for the headroom row. The
+margin and the headroom pull against each other through the capacitor: 56 fF gave 49
+degrees and -42 mV of headroom.
+
+## CMFB tail and copy cascodes at ss_cold
+The CMFB tail kept 7 mV at ss_cold and the copy cascodes 26 mV once the comparator clamp
+moved. The CMFB input pair went from 6/2 um to 12/2 um, which lowers its Vgs, and the
+comparator's replica node c was raised to about 0.56 V at ss_cold, between the copy
+cascodes' floor and the bank cascodes' ceiling. The clamp-control pair is 8/0.5 um for the
+same reason on its own tail.
+
+## CMFB hold margin
+The hold-state margin was 56.9 degrees at ss_cold. A series rppd of about 8 kOhm with the
+compensation cmim adds a zero near unity gain, which gave 70.6 degrees at ss_cold and 72 to
+76 degrees elsewhere in hold.
+
+## Layout of the comparison cell
+- Magic's cap_cmim generator limits w and l to 30 um, so the 32 by 32 um compensation
+  capacitor is drawn as four 16 by 16 um plates in parallel. LVS compares the total area.
+- The CMFB tail reached into the routing channel until the row height followed the tallest
+  device of the row.
+- en and rst first coupled more into xn than into xp. Their tracks now run at equal
+  distance from both sides, with jumpers on both sides, which brought the coupling within
+  about 0.1 fF.
+- A copy measured through a source on its drain counted capacitive current and read
+  1.6 uA of held-current error. The cell's bench reads the device current, as the hold
+  bench does.
+- Magic writes rppd without the EXTBlock layer, and LVS then finds no resistor. The build
+  adds it over each rppd body.
+
 ## Open failures
 - Threshold mismatch: in the clean-clone CI run of commit 4a21247 the sigma rows read
   0.50 to 0.52 uA (-4 uA), 0.65 to 0.72 uA (+4 uA), 0.62 uA (+12 uA) and 0.77 to 0.79 uA
