@@ -10,20 +10,23 @@ T {CLAMP DRIVERS} 620 -130 0 0 0.3 0.3 {}
 T {CLAMP ACROSS THE PAIR} 960 -130 0 0 0.3 0.3 {}
 T {LATCH} 1300 -130 0 0 0.3 0.3 {}
 T {OUTPUT} 2320 -130 0 0 0.3 0.3 {}
-T {100 kOhm each, the gain near
-a threshold} -40 80 0 0 0.2 0.2 {}
+T {50 kOhm each: 40 mV at 2 uA from a
+threshold, and with the nodes' 60 fF a
+3 ns time constant after a step} -40 80 0 0 0.2 0.2 {}
 T {common-mode path} -40 350 0 0 0.2 0.2 {}
 T {replica inverter, holds c near
 0.56 V at ss_cold, between the copy
 cascodes' floor and the bank's ceiling} -40 620 0 0 0.2 0.2 {}
 T {replica inverter} -40 890 0 0 0.2 0.2 {}
-T {60 kOhm, rests 0.5 V below vdd, so
-the stage gain is 14 at any corner} 300 80 0 0 0.2 0.2 {}
+T {30 kOhm, rests 0.45 V below vdd, so
+the stage gain is about 10 at any corner} 300 80 0 0 0.2 0.2 {}
 T {load} 300 350 0 0 0.2 0.2 {}
 T {pair sees xp - xn only, wide for a
 low Vgs so that its tail keeps margin} 300 620 0 0 0.2 0.2 {}
 T {pair sees xp - xn only} 300 890 0 0 0.2 0.2 {}
-T {tail, about 16 uA} 300 1160 0 0 0.2 0.2 {}
+T {tail, four times the vbn diode, so that
+the Miller capacitor slews fast after a
+full-scale step} 300 1160 0 0 0.2 0.2 {}
 T {trip near vdd/2, between the rest
 level of op and its floor at every corner} 640 80 0 0 0.2 0.2 {}
 T {clamp driver} 640 350 0 0 0.2 0.2 {}
@@ -42,7 +45,8 @@ T {enable inverter} 1320 80 0 0 0.2 0.2 {}
 T {enable inverter} 1320 350 0 0 0.2 0.2 {}
 T {biased in reset too, so the input
 pair takes no charge from xp, xn
-at release} 1320 620 0 0 0.2 0.2 {}
+at release; 24 um for a decision
+within 2.5 ns at ss_hot when drawn} 1320 620 0 0 0.2 0.2 {}
 T {input pair, 2 um2 for offset} 1320 890 0 0 0.2 0.2 {}
 T {input pair} 1320 1160 0 0 0.2 0.2 {}
 T {cross-coupled latch} 1660 80 0 0 0.2 0.2 {}
@@ -192,13 +196,13 @@ C {iopin.sym} -260 120 0 0 {name=p4 lab=xn}
 C {ipin.sym} -260 160 0 0 {name=p5 lab=rst}
 C {opin.sym} -260 200 0 0 {name=p6 lab=t}
 C {ipin.sym} -260 240 0 0 {name=p7 lab=vbn}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=rcp w=0.5u l=200u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=rcp w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
 C {lab_pin.sym} 0 -60 0 1 {name=lb1 lab=xp}
 C {lab_pin.sym} 0 60 0 1 {name=lb2 lab=c}
-C {sg13g2_pr/rppd.sym} 0 270 0 0 {name=rcn w=0.5u l=200u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
+C {sg13g2_pr/rppd.sym} 0 270 0 0 {name=rcn w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
 C {lab_pin.sym} 0 210 0 1 {name=lb3 lab=xn}
 C {lab_pin.sym} 0 330 0 1 {name=lb4 lab=c}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=cp l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=cp l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 480 0 1 {name=lb5 lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=lb6 lab=c}
 C {lab_pin.sym} -40 540 0 0 {name=lb7 lab=c}
@@ -206,23 +210,23 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 810 0 0 {name=cn l=1u w=0.4u ng=1 m=1 model=sg1
 C {lab_pin.sym} 20 750 0 1 {name=lb8 lab=c}
 C {lab_pin.sym} 20 870 0 1 {name=lb9 lab=vss}
 C {lab_pin.sym} -40 810 0 0 {name=lb10 lab=c}
-C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=lp w=0.5u l=115u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
+C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=lp w=0.5u l=57.5u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
 C {lab_pin.sym} 360 -60 0 1 {name=lb11 lab=vdd}
 C {lab_pin.sym} 360 60 0 1 {name=lb12 lab=op}
-C {sg13g2_pr/rppd.sym} 360 270 0 0 {name=ln w=0.5u l=115u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
+C {sg13g2_pr/rppd.sym} 360 270 0 0 {name=ln w=0.5u l=57.5u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
 C {lab_pin.sym} 360 210 0 1 {name=lb14 lab=vdd}
 C {lab_pin.sym} 360 330 0 1 {name=lb15 lab=on}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 540 0 0 {name=dp l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 540 0 0 {name=dp l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 480 0 1 {name=lb17 lab=op}
 C {lab_pin.sym} 360 600 0 1 {name=lb18 lab=sn}
 C {lab_pin.sym} 300 540 0 0 {name=lb19 lab=xp}
 C {lab_pin.sym} 450 540 0 1 {name=lb20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 810 0 0 {name=dn l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 810 0 0 {name=dn l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 750 0 1 {name=lb21 lab=on}
 C {lab_pin.sym} 360 870 0 1 {name=lb22 lab=sn}
 C {lab_pin.sym} 300 810 0 0 {name=lb23 lab=xn}
 C {lab_pin.sym} 450 810 0 1 {name=lb24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1080 0 0 {name=dt l=2u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1080 0 0 {name=dt l=2u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 1020 0 1 {name=lb25 lab=sn}
 C {lab_pin.sym} 360 1140 0 1 {name=lb26 lab=vss}
 C {lab_pin.sym} 300 1080 0 0 {name=lb27 lab=vbn}
@@ -255,13 +259,13 @@ C {lab_pin.sym} 1130 270 0 1 {name=lb47 lab=vss}
 C {sg13g2_pr/rppd.sym} 1040 540 0 0 {name=zp w=0.5u l=70u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
 C {lab_pin.sym} 1040 480 0 1 {name=lb103 lab=op}
 C {lab_pin.sym} 1040 600 0 1 {name=lb104 lab=mzp}
-C {sg13g2_pr/cap_cmim.sym} 1040 810 0 0 {name=mp model=cap_cmim w=5.65e-6 l=5.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 810 0 0 {name=mp model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 750 0 1 {name=lb105 lab=mzp}
 C {lab_pin.sym} 1040 870 0 1 {name=lb106 lab=opb}
 C {sg13g2_pr/rppd.sym} 1200 540 0 0 {name=zn w=0.5u l=70u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
 C {lab_pin.sym} 1200 480 0 1 {name=lb107 lab=on}
 C {lab_pin.sym} 1200 600 0 1 {name=lb108 lab=mzn}
-C {sg13g2_pr/cap_cmim.sym} 1200 810 0 0 {name=mn model=cap_cmim w=5.65e-6 l=5.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 810 0 0 {name=mn model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 750 0 1 {name=lb109 lab=mzn}
 C {lab_pin.sym} 1200 870 0 1 {name=lb110 lab=onb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=e1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -272,7 +276,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1360 270 0 0 {name=e2 l=0.13u w=0.5u ng=1 m=1 mod
 C {lab_pin.sym} 1380 210 0 1 {name=lb51 lab=en}
 C {lab_pin.sym} 1380 330 0 1 {name=lb52 lab=vss}
 C {lab_pin.sym} 1320 270 0 0 {name=lb53 lab=rst}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 540 0 0 {name=t l=2u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 540 0 0 {name=t l=2u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 480 0 1 {name=lb54 lab=tl}
 C {lab_pin.sym} 1380 600 0 1 {name=lb55 lab=vss}
 C {lab_pin.sym} 1320 540 0 0 {name=lb56 lab=vbn}

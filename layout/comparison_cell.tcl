@@ -413,13 +413,13 @@ vwire metal3 $x_vcz $y_island $y_tail
 # the xn half is its mirror image. Each table starts with its middle device and
 # goes on with the right half, middle out: name w l fingers gate stripes.
 set preamp_n {
-    dt 6    2    2 vbn  {sn vss sn}
-    dn 4    0.5  2 xn   {sn on sn}
+    dt 12   2    2 vbn  {sn vss sn}
+    dn 5    0.5  2 xn   {sn on sn}
     kn 4    0.5  1 onb  {xp xn}
     i2 0.5  0.13 1 on   {vss onb}
 }
 set preamp_p {
-    cdp 2.5  1    2 c    {vdd c vdd}
+    cdp 3    1    2 c    {vdd c vdd}
     i1  1    0.13 1 on   {vdd onb}
 }
 set latch_p {
@@ -430,7 +430,7 @@ set latch_p {
     po 1   0.13 1 qa  {vdd t}
 }
 set latch_n {
-    lt 6   2    2 vbn {vss tl vss}
+    lt 12  2    2 vbn {vss tl vss}
     la 4   0.5  1 xn  {tl da}
     ll 0.5 0.13 1 qb  {da qa}
     lo 0.5 0.13 1 qa  {vss t}
@@ -451,13 +451,15 @@ proc tallest {table} {
 
 # common-mode resistors, xp to xn through c
 set cm_w 0.5
-set cm_l 200
+set cm_l 100
 set cm_segments 10   ;# in each resistor, even so that c is on top
 
 set y_rhead [expr {$y_mtap - 1.2}]
 set y_rc [expr {$y_rhead - double($cm_l) / $cm_segments - 0.67}]
 lassign [chain rc $cm_w $cm_l $cm_segments 0 $y_rc] x_rhead
-set y_ptap1 [expr {$y_rc - 0.8}]
+# The rows below start 20 um under the heads, as far down as the 23 um strips of
+# the clamp loads beside the chain need to stay clear of the copy's row.
+set y_ptap1 [expr {$y_rhead - 20.0 - 0.67 - 0.8}]
 
 # rows from the top; each channel's levels are 0.6 um apart
 set first(T) [expr {$y_ptap1 - 0.75}]
@@ -501,18 +503,21 @@ lappend terminals cdn c T {c vss} M1 e2 rst B2 {vss en} M2
 # common-mode and bias nets run equally far to either side, and c, en and rst
 # have a jumper on either side. Level 4 below the preamplifier stays empty, so
 # xn has no neighbour there that xp lacks above, and a second rst track below
-# each latch row gives qa the rst neighbour that qb has.
+# the pmos latch row gives qa the rst neighbour that qb has. In B2, rst runs
+# between qa and qb and the quiet vbn next to xp and xn, since an rst track
+# beside them pulled their common mode down at every release; a second vbn
+# track below qb balances the one above qa.
 set x_rst [expr {$x_latn + 2.2}]
 set x_xp [sd kp 0]
 foreach {net R T M1 B1 M2 B2 jumpers} [list \
     xp 1 1 1 - - 1 $x_xp          xn 1 1 3 - - 1 [expr {-$x_xp}] \
     c 1 2 8 1 - - 0 \
-    vbn - 3 - - - 4 $x_vbn \
+    vbn - 3 - - - 2 $x_vbn \
     on - 4 7 1 - - [gate i2_r 0]  op - 4 7 1 - - [gate i2_l 0] \
     onb - 4 6 - - - [gate kn_r 0] opb - 4 6 - - - [gate kn_l 0] \
     sn - - 2 - - - {} \
     qa - - - 4 3 3 [sd ll_r 1]    qb - - - 6 3 5 [sd ll_l 0] \
-    en - - - 5 4 - [sd e2 1]      rst - - - 3 - 2 $x_rst \
+    en - - - 5 4 - [sd e2 1]      rst - - - 3 - 4 $x_rst \
     da - - - - 2 - {}             db - - - - 2 - {} \
     t - - - - 2 - {}              tb - - - - 2 - {} \
     tl - - - - 5 - {} \
@@ -533,11 +538,11 @@ via 0 $y_rhead via1
 # outer columns down to op and on at the T channel, and the nulling resistors
 # zp, zn go on below to the Miller capacitors. The capacitors sit over the pmos
 # rows, where no xp or xn track runs under their bottom plates.
-set load_l 23       ;# five strips, 115 um
+set load_l 11.5     ;# five strips, 57.5 um
 set null_l 14       ;# five strips, 70 um
 set x_column 13.1   ;# inner strips, clear of the xp and xn trunks
 set x_stack 14.2    ;# mzp and mzn go up to Metal4 here
-set cap_side 5.65
+set cap_side 5.1
 
 set x_outer [expr {$x_column + 4 * ($cm_w + 0.48)}]
 set y_null [expr {[level T 4] - 0.6 - $null_l - 0.67}]
@@ -554,7 +559,7 @@ foreach side {-1 1} half {p n} clamp {kn_l kn_r} out {op on} {
     lappend span(vdd,R) $x_out
 
     # capacitor, its top plate reached through a Metal5 island beside it
-    set x_cap [expr {$side * (0.3 + ($cap_side + 1.2) / 2)}]
+    set x_cap [expr {$side * (7.15 - ($cap_side + 1.2) / 2)}]   ;# outer edge over the clamp gate
     set x_island [expr {$side * ([gate i2_r 0] + 0.75)}]   ;# beyond the op and on jumpers
     set x_stack_side [expr {$side * $x_stack}]
     box values 0 0 0 0
@@ -622,13 +627,17 @@ foreach net [array names route] {
         }
     }
 }
-foreach channel {B1 B2} i {7 6} {
-    hwire metal2 [level $channel $i] [expr {-$x_rst}] $x_rst
+hwire metal2 [level B1 7] [expr {-$x_rst}] $x_rst
+# and a second vbn track below the nmos latch row gives qb the vbn neighbour
+# that qa has
+hwire metal2 [level B2 6] [expr {-$x_vbn}] $x_vbn
+foreach x [list $x_vbn [expr {-$x_vbn}]] {
+    via $x [level B2 6] via2
+    vwire metal3 $x [level B2 2] [level B2 6]
 }
 foreach x [list $x_rst [expr {-$x_rst}]] {
     via $x [level B1 7] via2
-    via $x [level B2 6] via2
-    vwire metal3 $x [level B1 3] [level B2 6]
+    vwire metal3 $x [level B1 3] [level B2 4]
 }
 
 # taps: substrate above and below, well tap between the pmos rows
@@ -647,7 +656,7 @@ foreach {y x_end x_trunk} [list $y_ptap1 [expr {-$x_pren}] $x_vss $y_ptap2 [expr
 vwire metal3 $x_vss $y_ptap2 $y_ovss
 vwire metal3 $x_vdd [level M2 1] $y_otatap
 vwire metal3 $x_vbp [lindex $rows_vbp 0] [lindex $rows_vbp end]
-vwire metal3 $x_vbn [level B2 4] $y_vbn
+vwire metal3 $x_vbn [level B2 2] $y_vbn
 vwire metal3 $x_iinp $y_iinp $y_top
 vwire metal3 $x_iinn $y_iinn $y_top
 via $x_vbn $y_vbn via2
