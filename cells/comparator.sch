@@ -27,18 +27,20 @@ T {pair sees xp - xn only} 300 890 0 0 0.2 0.2 {}
 T {tail, four times the vbn diode, so that
 the Miller capacitor slews fast after a
 full-scale step} 300 1160 0 0 0.2 0.2 {}
-T {trip near vdd/2, between the rest
-level of op and its floor at every corner} 640 80 0 0 0.2 0.2 {}
+T {pmos 0.7 um puts the trip under the
+loads' rest level at ss_cold, so the clamp
+is off at rest, and above their floor} 640 80 0 0 0.2 0.2 {}
 T {clamp driver} 640 350 0 0 0.2 0.2 {}
 T {clamp driver} 640 620 0 0 0.2 0.2 {}
 T {clamp driver} 640 890 0 0 0.2 0.2 {}
 T {carries the difference,
 never the common mode} 980 80 0 0 0.2 0.2 {}
 T {Miller capacitor with a nulling
-resistor, 48 fF and 36 kOhm. Larger
+resistor, 39 fF and 26 kOhm. Larger
 slows the handover after a full-scale
 step past the headroom limit, smaller
-leaves the clamp loop under 45 degrees} 980 900 0 0 0.2 0.2 {}
+leaves the clamp loop under 45 degrees;
+36 kOhm left 44 degrees at ff_cold} 980 900 0 0 0.2 0.2 {}
 T {carries the difference,
 never the common mode} 980 350 0 0 0.2 0.2 {}
 T {enable inverter} 1320 80 0 0 0.2 0.2 {}
@@ -230,7 +232,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 340 1080 0 0 {name=dt l=2u w=24u ng=1 m=1 model=s
 C {lab_pin.sym} 360 1020 0 1 {name=lb25 lab=sn}
 C {lab_pin.sym} 360 1140 0 1 {name=lb26 lab=vss}
 C {lab_pin.sym} 300 1080 0 0 {name=lb27 lab=vbn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=ip1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=ip1 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -60 0 1 {name=lb28 lab=vdd}
 C {lab_pin.sym} 700 60 0 1 {name=lb29 lab=opb}
 C {lab_pin.sym} 640 0 0 0 {name=lb30 lab=op}
@@ -238,7 +240,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 680 270 0 0 {name=ip2 l=0.13u w=0.5u ng=1 m=1 mod
 C {lab_pin.sym} 700 210 0 1 {name=lb31 lab=opb}
 C {lab_pin.sym} 700 330 0 1 {name=lb32 lab=vss}
 C {lab_pin.sym} 640 270 0 0 {name=lb33 lab=op}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 540 0 0 {name=in1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 540 0 0 {name=in1 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 480 0 1 {name=lb34 lab=vdd}
 C {lab_pin.sym} 700 600 0 1 {name=lb35 lab=onb}
 C {lab_pin.sym} 640 540 0 0 {name=lb36 lab=on}
@@ -256,13 +258,13 @@ C {lab_pin.sym} 1040 210 0 1 {name=lb44 lab=xp}
 C {lab_pin.sym} 1040 330 0 1 {name=lb45 lab=xn}
 C {lab_pin.sym} 980 270 0 0 {name=lb46 lab=onb}
 C {lab_pin.sym} 1130 270 0 1 {name=lb47 lab=vss}
-C {sg13g2_pr/rppd.sym} 1040 540 0 0 {name=zp w=0.5u l=70u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
+C {sg13g2_pr/rppd.sym} 1040 540 0 0 {name=zp w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
 C {lab_pin.sym} 1040 480 0 1 {name=lb103 lab=op}
 C {lab_pin.sym} 1040 600 0 1 {name=lb104 lab=mzp}
 C {sg13g2_pr/cap_cmim.sym} 1040 810 0 0 {name=mp model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 750 0 1 {name=lb105 lab=mzp}
 C {lab_pin.sym} 1040 870 0 1 {name=lb106 lab=opb}
-C {sg13g2_pr/rppd.sym} 1200 540 0 0 {name=zn w=0.5u l=70u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
+C {sg13g2_pr/rppd.sym} 1200 540 0 0 {name=zn w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
 C {lab_pin.sym} 1200 480 0 1 {name=lb107 lab=on}
 C {lab_pin.sym} 1200 600 0 1 {name=lb108 lab=mzn}
 C {sg13g2_pr/cap_cmim.sym} 1200 810 0 0 {name=mn model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}

@@ -155,7 +155,7 @@ that covers it. Rows of the configuration are run by ``signoff run signoff/citmo
        current. With mismatch, a comparator alone tripped at a difference of twice the
        common-mode current.
      - high
-     - The comparator now has a common-mode path of its own (100 kOhm rppd from each
+     - The comparator now has a common-mode path of its own (an rppd from each
        summing node to a replica-inverter node) and a clamp across the pair (two NMOS
        from xp to xn), driven by a pair that sees only xp - xn. A path between the two
        nodes can never reverse the sign of xp - xn and carries no common mode. The
@@ -207,22 +207,25 @@ that covers it. Rows of the configuration are run by ``signoff run signoff/citmo
        node pole was slower than the track phase and the first conversion after a
        step across a threshold could be decided on the previous level.
      - high
-     - The common-mode resistors are 100 kOhm, which halves the node time constant
-       (the latch offset is then about 0.09 uA referred to the input).
+     - The common-mode resistors were made 100 kOhm, which halved the node time
+       constant. On the extracted cell that was still too slow (a wrong first decision
+       after a 4 uA step at tt, ff_cold and ss_hot, doc/failures.md), and they are now
+       50 kOhm; the latch offset is then about 0.16 uA referred to the input.
      - ``decisions`` and ``steps_codes`` rows, extracted
    * - 25
      - Review: the summing nodes' common mode moves with the common-mode current times
        the resistor, and the headroom bench never ran at zero input.
      - high
-     - 100 kOhm resistors, the replica node raised to about 0.56 V at ss_cold, and a
-       zero-input point in the headroom bench.
+     - 100 kOhm resistors (50 kOhm since the cell was drawn), the replica node raised
+       to about 0.56 V at ss_cold, and a zero-input point in the headroom bench.
      - ``headroom`` row
    * - 26
      - Review: the clamp loop's stability was not shown. A bench of its own then found
        margins down to -16 degrees with a real copy on the summing nodes.
      - medium
-     - The clamp is driven by a resistively loaded pair (gain about 14) and an
-       inverter with a Miller capacitor and nulling resistor (48 fF, 36 kOhm). A
+     - The clamp is driven by a resistively loaded pair and an inverter with a
+       Miller capacitor and nulling resistor (39 fF and 36 kOhm since the cell was
+       drawn; doc/failures.md has the attempts and the open margin at ff_cold). A
        command bench opens the loop at the clamp's gate and measures it by Tian's
        method at seven differences from 0.3 to 12 uA.
      - ``clamp_phase_margin`` row (the project's own, 45 degrees)

@@ -420,7 +420,7 @@ set preamp_n {
 }
 set preamp_p {
     cdp 3    1    2 c    {vdd c vdd}
-    i1  1    0.13 1 on   {vdd onb}
+    i1  0.7  0.13 1 on   {vdd onb}
 }
 set latch_p {
     e1 1   0.13 1 rst {vdd en}
@@ -539,7 +539,7 @@ via 0 $y_rhead via1
 # zp, zn go on below to the Miller capacitors. The capacitors sit over the pmos
 # rows, where no xp or xn track runs under their bottom plates.
 set load_l 11.5     ;# five strips, 57.5 um
-set null_l 14       ;# five strips, 70 um
+set null_l 10       ;# five strips, 50 um
 set x_column 13.1   ;# inner strips, clear of the xp and xn trunks
 set x_stack 14.2    ;# mzp and mzn go up to Metal4 here
 set cap_side 5.1

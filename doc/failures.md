@@ -90,7 +90,7 @@ fixed the ratio but not the loop (below).
 
 ## Latch charge drawn from the summing nodes
 With the latch tail switched by en, the input pair's channel charge appeared at the release
-and was drawn from the summing nodes, which now have only the 100 kOhm common-mode path.
+and was drawn from the summing nodes, which then had only the 100 kOhm common-mode path.
 Their common mode sagged 40 to 90 mV in the decision window and copy cascodes left
 saturation at ss_cold. The tail is now biased from vbn and conducts in reset too. Once the
 latch has resolved, no branch above the tail conducts, so it sits at zero current and zero
@@ -111,11 +111,12 @@ and a skewed inverter. Attempts, each run on that bench at the four corners:
   gain is capped near 14 by the 0.5 V resting drop, so the pair reached 300 to 440 mV at
   12 uA, outside the summing nodes' window of about +-105 mV at ss_cold.
 The design kept is the resistively loaded pair followed by a balanced inverter, with a
-Miller capacitor and a nulling resistor across the inverter (48 fF, 36 kOhm). It gives 45
-degrees or more at every corner and difference, holds the pair within 45 to 103 mV at
-12 uA, and hands over fast enough after a full-scale step for the headroom row. The
-margin and the headroom pull against each other through the capacitor: 56 fF gave 49
-degrees and -42 mV of headroom.
+Miller capacitor and a nulling resistor across the inverter (48 fF, 36 kOhm). It gave 45
+degrees or more at every corner and difference on the schematic, held the pair within 45
+to 103 mV at 12 uA, and handed over fast enough after a full-scale step for the headroom
+row. The margin and the headroom pull against each other through the capacitor: 56 fF
+gave 49 degrees and -42 mV of headroom. Its sizes changed again once the cell was drawn
+(the two entries below).
 
 ## CMFB tail and copy cascodes at ss_cold
 The CMFB tail kept 7 mV at ss_cold and the copy cascodes 26 mV once the comparator clamp
@@ -142,6 +143,50 @@ compensation cmim adds a zero near unity gain, which gave 70.6 degrees at ss_col
   bench does.
 - Magic writes rppd without the EXTBlock layer, and LVS then finds no resistor. The build
   adds it over each rppd body.
+
+## Drawn comparator decided late and on a stale difference
+On the extracted cell the comparator moved to the -4, +4 and +12 uA thresholds (bench
+cell_steps) decided wrong once at each place at tt and ff_cold, and on all eight
+conversions above the threshold at ss_hot. Waveforms read at the decision (the ss_hot,
+place 1 run, rerun by hand with the latch and clamp nodes saved) showed two causes:
+- The latch's always-on tail of 12 um left qa between 0.45 and 0.55 V 2.3 ns after rst
+  fell, right in direction but not resolved, since the drawn latch nodes carry about
+  10 fF of wiring. The tail is now 24 um, and the latch resolves within about 1.5 ns.
+- After that, the first conversion after each 4 uA step was still wrong: xp - xn went from
+  +85 mV only to +21 mV by the end of track, with the clamp off. Halving the clamp's
+  width, the Miller capacitor or both left the trajectory unchanged; 100 kOhm in parallel
+  with each common-mode resistor fixed it. The summing nodes' own time constant, 100 kOhm
+  times their capacitance (mostly the clamp-control pair's gates), was about 5 ns and
+  added to the input's. The common-mode resistors are now 50 kOhm (rppd 100 um), which
+  still gives about 40 mV at 2 uA from a threshold.
+
+## Clamp drive after a full-scale step, drawn cell
+With the 50 kOhm path, the extracted cell lost its headroom at +16 uA (-115 mV at ss_cold
+on the copy cascode, then on the bank's): the clamp engaged a period late. Read on the
+load and driver nodes, onb crept up over 8 ns, because the Miller capacitor takes the
+pair's current while the driver output moves, so the slew is the tail current less the
+load's, over the capacitor. The schematic at the same sizes engaged about 6 ns sooner.
+Attempts, each on the headroom bench at the four corners and the clamp bench:
+- driver pmos 1 to 2 um: -115 mV at ss_cold;
+- tail 16 um on the 60 kOhm loads: the clamp engaged in time, but the loads then rested
+  below the drivers' trip at ss_cold and ss_hot, so the clamp conducted at rest and the
+  clamp bench found no loop to open;
+- Miller capacitor 48 to 32 fF: -108 mV at ss_cold and 42 degrees at ss_cold;
+- tail 24 um with 30 kOhm loads (same rest level, twice the slew current): -10 mV at
+  ss_cold on a schematic comparator's tail and -29 mV at ss_hot; then the replica pmos
+  5 to 6 um (c about 10 mV higher): -4 and -20 mV;
+- an rst track beside xp and xn in the latch channel coupled 1.3 fF into each and pulled
+  their common mode down about 25 mV at every release. rst now runs between qa and qb,
+  with the quiet vbn beside xp and xn and a second vbn track balancing qb; 0.36 fF remain;
+- the clamp-control pair 8 to 10 um and the copy cascode bias diode 0.5 to 0.6 um, which
+  lowers vbnc about 13 mV: headroom met at every corner, 12.2 mV at ss_cold;
+- 23 kOhm loads: headroom -32 mV at ff_cold and 27 degrees at ff_cold; a driver pmos of
+  0.5 um: 37 degrees at ff_cold and one wrong decision at each place at ss_hot.
+The design kept is the one before the last two. Its open points are in the pending list:
+the clamp loop's margin at ff_cold (44.4 degrees at 6 uA against the project's 45), and at
+ss_cold the loads rest near the drivers' trip, so the clamp conducts a little at rest
+(1.96 mV across the pair at 0.3 uA on the clamp bench, about 6.5 kOhm) and the bench
+finds no loop to open.
 
 ## Open failures
 - Threshold mismatch: in the clean-clone CI run of commit 4a21247 the sigma rows read
