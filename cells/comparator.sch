@@ -18,8 +18,10 @@ T {replica inverter, holds c near
 0.56 V at ss_cold, between the copy
 cascodes' floor and the bank's ceiling} -40 620 0 0 0.2 0.2 {}
 T {replica inverter} -40 890 0 0 0.2 0.2 {}
-T {30 kOhm, rests 0.45 V below vdd, so
-the stage gain is about 10 at any corner} 300 80 0 0 0.2 0.2 {}
+T {25 kOhm: rests far enough above the
+drivers' trip at ss_cold that the clamp is
+off at rest under mismatch (57.5 um left
+thresholds stuck at ss_cold)} 300 80 0 0 0.2 0.2 {}
 T {load} 300 350 0 0 0.2 0.2 {}
 T {pair sees xp - xn only, wide for a
 low Vgs so that its tail keeps margin} 300 620 0 0 0.2 0.2 {}
@@ -212,10 +214,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 810 0 0 {name=cn l=1u w=0.4u ng=1 m=1 model=sg1
 C {lab_pin.sym} 20 750 0 1 {name=lb8 lab=c}
 C {lab_pin.sym} 20 870 0 1 {name=lb9 lab=vss}
 C {lab_pin.sym} -40 810 0 0 {name=lb10 lab=c}
-C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=lp w=0.5u l=57.5u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
+C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=lp w=0.5u l=47.5u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
 C {lab_pin.sym} 360 -60 0 1 {name=lb11 lab=vdd}
 C {lab_pin.sym} 360 60 0 1 {name=lb12 lab=op}
-C {sg13g2_pr/rppd.sym} 360 270 0 0 {name=ln w=0.5u l=57.5u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
+C {sg13g2_pr/rppd.sym} 360 270 0 0 {name=ln w=0.5u l=47.5u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
 C {lab_pin.sym} 360 210 0 1 {name=lb14 lab=vdd}
 C {lab_pin.sym} 360 330 0 1 {name=lb15 lab=on}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 540 0 0 {name=dp l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

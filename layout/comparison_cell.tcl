@@ -538,7 +538,7 @@ via 0 $y_rhead via1
 # outer columns down to op and on at the T channel, and the nulling resistors
 # zp, zn go on below to the Miller capacitors. The capacitors sit over the pmos
 # rows, where no xp or xn track runs under their bottom plates.
-set load_l 11.5     ;# five strips, 57.5 um
+set load_l 9.5      ;# five strips, 47.5 um
 set null_l 10       ;# five strips, 50 um
 set x_column 13.1   ;# inner strips, clear of the xp and xn trunks
 set x_stack 14.2    ;# mzp and mzn go up to Metal4 here

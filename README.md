@@ -52,6 +52,16 @@ ff_cold (1.32 V, 0 C). The worst value over the corners a row is judged at is gi
 
 The run took 22 min 42 s on 8 cores, of which the specification rows took 1,319 s.
 
+Since that run the comparator was redesigned and the comparison cell drawn; the table
+above is not yet renewed. Figures from this work, each from the bench and corner named in
+doc/failures.md: on the extracted cell with the clamp loads of 47.5 um, threshold sigma at
+ss_cold over 8 samples 0.35 to 0.56 uA, headroom 16.2 mV at ss_cold and -22.3 mV at
+ff_cold, one wrong code at ss_cold in the steps bench, one wrong decision at ss_hot in
+cell_steps; DRC and LVS of the drawn cell pass (4945 um2). The full run of 2026-12-24 on the
+57.5 um loads met every transistor row at tt, and at ss_cold missed the mismatch rows
+(1.56 to 2.07 uA) and steps (one code); step residue at 32 uA was 5.03 uA at ss_hot
+(stretch, 1.5 uA). The open rows are in signoff/pending.
+
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine, besides

@@ -182,19 +182,38 @@ Attempts, each on the headroom bench at the four corners and the clamp bench:
   lowers vbnc about 13 mV: headroom met at every corner, 12.2 mV at ss_cold;
 - 23 kOhm loads: headroom -32 mV at ff_cold and 27 degrees at ff_cold; a driver pmos of
   0.5 um: 37 degrees at ff_cold and one wrong decision at each place at ss_hot.
-The design kept is the one before the last two. Its open points are in the pending list:
-the clamp loop's margin at ff_cold (44.4 degrees at 6 uA against the project's 45), and at
-ss_cold the loads rest near the drivers' trip, so the clamp conducts a little at rest
-(1.96 mV across the pair at 0.3 uA on the clamp bench, about 6.5 kOhm) and the bench
-finds no loop to open.
+That left two open points: the clamp loop's margin at ff_cold, 44.4 degrees at 6 uA against
+the project's 45, and at ss_cold the loads rested just under the drivers' trip, so the
+clamp conducted at rest (1.96 mV across the pair at 0.3 uA on the clamp bench, about
+6.5 kOhm) and the bench found no loop to open. On the clamp bench at ff_cold and ss_cold:
+a nulling resistor of 100 um gave 25 degrees at ff_cold, one of 50 um gave 55 degrees,
+and a driver pmos of 0.7 um moved the trip under the rest level at ss_cold (97 degrees
+there, the loop closing at every difference). The design kept has both: driver pmos
+0.7 um, nulling resistor 50 um (about 26 kOhm), Miller capacitor 39 fF, loads 30 kOhm,
+control tail 24 um, pair 10/0.5 um. Before the full run it gave 52 to 150 degrees on the
+clamp bench at the four corners, 15.2 mV of headroom at ss_cold and no wrong decision in
+cell_steps at tt, ss_hot and ff_cold, on the extracted cell.
+
+## Thresholds stuck at ss_cold under mismatch
+The full run of the design above (signoff run signoff/citmora.toml, 2026-12-24, 29 min
+52 s) met the four mismatch rows at tt (0.40 to 0.55 uA) but read 1.56 to 2.07 uA at
+ss_cold. The sample thresholds showed why: several schematic comparators sat at the edge of
+the search bracket (-0.825, 7.175, 15.175 uA), that is, they never changed state within
+3.2 uA of their threshold. At ss_cold the clamp loads (30 kOhm) rested within a few tens of
+mV of the drivers' trip (op 0.53 V against a trip near 0.55 V; opb 0.86 V at a 0.3 uA
+difference), so with the drivers' own mismatch (about 15 mV on their 0.5/0.13 um nmos) one
+clamp conducted at rest and the pair's difference collapsed. Loads of 47.5 um (about 25 kOhm)
+rest higher: the thresholds bench at ss_cold with 8 samples read 0.35, 0.41, 0.55 and
+0.56 uA, and 42.5 um gave the same. The cost, from runs at ss_cold and ff_cold: headroom
+-22.3 mV at ff_cold (42.5 um: -77 mV at ss_cold), one wrong code at ss_cold in the steps
+bench, one wrong decision at ss_hot in cell_steps, and a clamp-loop margin of 33.9 degrees
+at ss_cold. These stand in the pending list. The clamp's rest level against its drivers'
+trip has to hold over corners and mismatch at once, and resistor loads against an inverter
+trip do not track each other over supply and process; that is the cause left to fix.
 
 ## Open failures
-- Threshold mismatch: in the clean-clone CI run of commit 4a21247 the sigma rows read
-  0.50 to 0.52 uA (-4 uA), 0.65 to 0.72 uA (+4 uA), 0.62 uA (+12 uA) and 0.77 to 0.79 uA
-  (-12 uA) against 0.6666, so the -12 uA row and the +4 uA row at ss_cold are missed. A DC
-  estimate of the summing-node crossing over 16 seeds gives 0.35 uA, and transient
-  threshold searches with mismatch in the comparators alone move the thresholds by about
-  0.1 uA over 8 seeds, so the cause of the rest is not found yet.
+- Threshold mismatch: see the entry above. The 30-sample rows have not been run on the
+  47.5 um loads; the 8-sample figures at ss_cold are under the limit.
 - Input time constant: runs/input_tau (run of 2026-12-24) gives 5.07 ns at ss_hot from the
   63% point of a 1 uA step, over the 4.8 ns budget, and 4.28 ns from the -3 dB point. The
   response is not single-pole: the switch's on-resistance into the gate capacitance adds
