@@ -1,6 +1,6 @@
-* The drawn cell without the latch tail of its comparator
+* The drawn cell without the clamp-control tail of its comparator
 * expect-fail
-* expect-text no NMOS with drain xcomp_tl, gate vbn and source vss in the drawn comparison_cell, where the schematic has xcomp.xt
+* expect-text no NMOS with drain xcomp_sn, gate vbn and source vss in the drawn comparison_cell, where the schematic has xcomp.xdt
 .subckt comparison_cell vdd vss iinp iinn p1 p1b rst vbp vbpc vbn vbnc vcmref xp xn t gp gn
 X0 iinp vbp vdd vdd sg13_lv_pmos ad=0.1292p pd=1.06u as=0.2312p ps=2.04u w=0.68u l=3u
 X1 iinp p1 gp vss sg13_lv_nmos w=4u l=0.6u
@@ -27,7 +27,6 @@ X20 vdd vcmfb iinp vdd sg13_lv_pmos w=0.68u l=3u
 X21 iinn p1 gn vss sg13_lv_nmos w=4u l=0.6u
 X22 vss gn iinn vss sg13_lv_nmos w=2.8u l=2.7u
 X23 xcomp_op xp xcomp_sn vss sg13_lv_nmos w=2u l=0.5u
-X24 xcomp_sn vbn vss vss sg13_lv_nmos w=2.9u l=2u
 X25 iinp vbp vdd vdd sg13_lv_pmos w=0.68u l=3u
 X26 xcomp_on xn xcomp_sn vss sg13_lv_nmos w=2u l=0.5u
 X27 vdd vcmfb iinn vdd sg13_lv_pmos w=0.68u l=3u
