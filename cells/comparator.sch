@@ -11,8 +11,8 @@ T {CLAMP ACROSS THE PAIR} 960 -130 0 0 0.3 0.3 {}
 T {LATCH} 1300 -130 0 0 0.3 0.3 {}
 T {OUTPUT} 2320 -130 0 0 0.3 0.3 {}
 T {50 kOhm each: 40 mV at 2 uA from a
-threshold, and with the nodes' 60 fF a
-3 ns time constant after a step} -40 80 0 0 0.2 0.2 {}
+threshold; 100 kOhm left the nodes a time
+constant of about 5 ns, too slow after a step} -40 80 0 0 0.2 0.2 {}
 T {common-mode path} -40 350 0 0 0.2 0.2 {}
 T {replica inverter, holds c near
 0.56 V at ss_cold, between the copy

@@ -457,8 +457,9 @@ set cm_segments 10   ;# in each resistor, even so that c is on top
 set y_rhead [expr {$y_mtap - 1.2}]
 set y_rc [expr {$y_rhead - double($cm_l) / $cm_segments - 0.67}]
 lassign [chain rc $cm_w $cm_l $cm_segments 0 $y_rc] x_rhead
-# The rows below start 20 um under the heads, as far down as the 23 um strips of
-# the clamp loads beside the chain need to stay clear of the copy's row.
+# The rows below start 20 um under the heads, where they were drawn for the
+# 23 um strips of the earlier clamp loads; the 9.5 um strips of today's loads
+# would allow them higher, which has not been tried.
 set y_ptap1 [expr {$y_rhead - 20.0 - 0.67 - 0.8}]
 
 # rows from the top; each channel's levels are 0.6 um apart
