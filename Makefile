@@ -110,11 +110,13 @@ CROSSINGS := ss_cold_hv ff_hot_lv sf_cold sf_hot fs_cold fs_hot ss_hot_bcs ss_co
 CROSSING_BENCHES := steps cmfb startup headroom hold
 CROSSING_LINES := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=$(RUNDIR)/crossings/$(crossing).%.txt))
 
-# Two simulations at a time, because the machine is shared.
+# Two simulations at a time by default, for a shared machine; CROSSING_JOBS=8 uses
+# every core of an idle one.
+CROSSING_JOBS ?= 2
 .PHONY: crossings
 crossings: build
 	rm -rf $(RUNDIR)/crossings
-	$(MAKE) --no-print-directory -j2 runs/crossings/result.txt
+	$(MAKE) --no-print-directory -j$(CROSSING_JOBS) runs/crossings/result.txt
 
 runs/crossings/result.txt: $(CROSSING_LINES)
 	{ echo "run $$(date -u +%F), $$(ngspice -v | grep -o 'ngspice-[0-9.]*' | head -1)"; \

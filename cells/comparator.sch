@@ -10,9 +10,11 @@ T {CLAMP DRIVERS} 620 -130 0 0 0.3 0.3 {}
 T {CLAMP ACROSS THE PAIR} 960 -130 0 0 0.3 0.3 {}
 T {LATCH} 1300 -130 0 0 0.3 0.3 {}
 T {OUTPUT} 2320 -130 0 0 0.3 0.3 {}
-T {50 kOhm each: 40 mV at 2 uA from a
-threshold; 100 kOhm left the nodes a time
-constant of about 5 ns, too slow after a step} -40 80 0 0 0.2 0.2 {}
+T {42.5 kOhm each: 50 kOhm left the nodes
+a time constant of about 6 ns at ss_hot,
+too slow after a step; 35 kOhm raised the
+threshold sigma, as the comparators' offsets
+are referred to the input through them} -40 80 0 0 0.2 0.2 {}
 T {common-mode path} -40 350 0 0 0.2 0.2 {}
 T {replica inverter, holds c near
 0.56 V at ss_cold, between the copy
@@ -200,10 +202,10 @@ C {iopin.sym} -260 120 0 0 {name=p4 lab=xn}
 C {ipin.sym} -260 160 0 0 {name=p5 lab=rst}
 C {opin.sym} -260 200 0 0 {name=p6 lab=t}
 C {ipin.sym} -260 240 0 0 {name=p7 lab=vbn}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=rcp w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=rcp w=0.5u l=85u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
 C {lab_pin.sym} 0 -60 0 1 {name=lb1 lab=xp}
 C {lab_pin.sym} 0 60 0 1 {name=lb2 lab=c}
-C {sg13g2_pr/rppd.sym} 0 270 0 0 {name=rcn w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
+C {sg13g2_pr/rppd.sym} 0 270 0 0 {name=rcn w=0.5u l=85u model=rppd body=vss spiceprefix=X b=0 m=1 value="expr( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
 C {lab_pin.sym} 0 210 0 1 {name=lb3 lab=xn}
 C {lab_pin.sym} 0 330 0 1 {name=lb4 lab=c}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=cp l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

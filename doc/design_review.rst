@@ -209,14 +209,16 @@ that covers it. Rows of the configuration are run by ``signoff run signoff/citmo
      - high
      - The common-mode resistors were made 100 kOhm, which halved the node time
        constant. On the extracted cell that was still too slow (a wrong first decision
-       after a 4 uA step at tt, ff_cold and ss_hot, doc/failures.md), and they are now
-       50 kOhm; the latch offset is then about 0.16 uA referred to the input.
+       after a 4 uA step at tt, ff_cold and ss_hot, doc/failures.md), and they were made
+       50 kOhm; the latch offset is then about 0.16 uA referred to the input. At 50 kOhm
+       one wrong first decision after a step stayed at ss_hot and ss_cold, and they are
+       now 42.5 kOhm, the largest of those tried that cleared it (doc/failures.md).
      - ``decisions`` and ``steps_codes`` rows, extracted
    * - 25
      - Review: the summing nodes' common mode moves with the common-mode current times
        the resistor, and the headroom bench never ran at zero input.
      - high
-     - 100 kOhm resistors (50 kOhm since the cell was drawn), the replica node raised
+     - 100 kOhm resistors (42.5 kOhm since the cell was drawn), the replica node raised
        to about 0.56 V at ss_cold, and a zero-input point in the headroom bench.
      - ``headroom`` row
    * - 26
@@ -224,7 +226,7 @@ that covers it. Rows of the configuration are run by ``signoff run signoff/citmo
        margins down to -16 degrees with a real copy on the summing nodes.
      - medium
      - The clamp is driven by a resistively loaded pair and an inverter with a
-       Miller capacitor and nulling resistor (39 fF and 36 kOhm since the cell was
+       Miller capacitor and nulling resistor (39 fF and 26 kOhm since the cell was
        drawn; doc/failures.md has the attempts and the open margin at ff_cold). A
        command bench opens the loop at the clamp's gate and measures it by Tian's
        method at seven differences from 0.3 to 12 uA.

@@ -451,7 +451,7 @@ proc tallest {table} {
 
 # common-mode resistors, xp to xn through c
 set cm_w 0.5
-set cm_l 100
+set cm_l 85
 set cm_segments 10   ;# in each resistor, even so that c is on top
 
 set y_rhead [expr {$y_mtap - 1.2}]

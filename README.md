@@ -7,7 +7,7 @@ from 1.08 to 1.32 V and 0 to 70 C, untrimmed. Its one technique is a fully diffe
 NMOS current memory cell with half-size dummy switches on both gates and both drains, held
 at its common mode by a CMFB loop. Everything else is plain.
 
-Each comparator compares the difference of its two summing-node currents. A 50 kOhm
+Each comparator compares the difference of its two summing-node currents. A 42.5 kOhm
 rppd from each summing node to a replica-inverter node carries the pair's common-mode
 current, and a clamp between the two nodes limits their difference at large inputs
 without ever carrying common mode or reversing the sign. The memory cell, its CMFB

@@ -207,13 +207,47 @@ rest higher: the thresholds bench at ss_cold with 8 samples read 0.35, 0.41, 0.5
 0.56 uA, and 42.5 um gave the same. The cost, from runs at ss_cold and ff_cold: headroom
 -22.3 mV at ff_cold (42.5 um: -77 mV at ss_cold), one wrong code at ss_cold in the steps
 bench, one wrong decision at ss_hot in cell_steps, and a clamp-loop margin of 33.9 degrees
-at ss_cold. These stand in the pending list. The clamp's rest level against its drivers'
+at ss_cold. The locked headroom row is judged at ss_cold alone, where it is met (17.4 mV on
+the design of the next entry), so the ff_cold figure stays a recorded miss of the project's
+own bench, not a row; the wrong decisions are the next entry's subject, and the clamp-loop
+margin stands in the pending list. The clamp's rest level against its drivers'
 trip has to hold over corners and mismatch at once, and resistor loads against an inverter
 trip do not track each other over supply and process; that is the cause left to fix.
 
+## First decision after a step, drawn comparator
+The clean-clone CI run of 81859e6 gave one wrong code and one wrong decision at ss_hot in
+the steps bench, and `signoff sim steps` at ss_hot and ss_cold gave the same: conversion 4,
+the first at -10 uA after four at -14 uA, decided by the drawn -12 uA comparator (t0).
+Read at the decision (the ss_hot run again by hand with the comparator's nodes saved):
+the memory gates had settled to within 15% of the 4 uA step when phi1 fell, about 0.6 uA,
+so the held value was about 1.4 uA over the threshold. xp0 - xn0, though, had only moved
+from +42 mV to -0.6 mV when rst fell, falling at about 5.5 mV/ns through the whole track
+phase, and crossed to -10 mV only after the latch had started; the clamp was off throughout
+(opb and onb at 0 V). The summing nodes' own time constant, the 50 kOhm common-mode
+resistors times the nodes' capacitance (mostly the clamp-control pair's gates), about 6 ns
+at ss_hot on the extracted cell, came on top of the input's.
+Attempts, each with steps at ss_hot and ss_cold on the extracted cell:
+- 35 kOhm (rppd 70 um): no wrong code, at tt and ff_cold as well; but threshold sigma over
+  8 samples rose to 0.59 to 0.82 uA at tt and ss_cold;
+- 25 kOhm (50 um): no wrong code; thresholds not run;
+- 42.5 kOhm (85 um): no wrong code; 8 samples gave 0.45 to
+  0.68 uA at tt and ss_cold, against 0.36 to 0.57 uA for 50 kOhm on the same 8 samples at tt.
+The sigma grows as the resistors shrink because the comparators' voltage offsets are
+referred to the input through them: sample 7's +12 uA threshold read 13.29, 13.61 and
+13.89 uA at 50, 42.5 and 35 kOhm.
+Kept: 42.5 kOhm. On it (separate `signoff sim` runs of 2026-12-24, extracted cell): steps
+met at the four corners, cell_decisions met in signoff/comparison_cell.toml, headroom
+17.4 mV at ss_cold, threshold sigma over 30 samples 0.45 to 0.57 uA at tt and ss_cold, and
+the clamp loop 36.5 degrees at ss_cold (33.9 on 50 kOhm).
+
 ## Open failures
-- Threshold mismatch: see the entry above. The 30-sample rows have not been run on the
-  47.5 um loads; the 8-sample figures at ss_cold are under the limit.
+- Threshold mismatch: on the 42.5 kOhm common-mode resistors, `signoff sim thresholds`
+  with 30 samples at tt and ss_cold (2026-12-24) met all four rows, 0.45 to 0.57 uA; the
+  issue's aim of 0.55 uA is missed at +4 uA (0.570 at tt, 0.567 at ss_cold).
+- Clamp loop margin (the project's own row): 36.5 degrees at ss_cold, 45.0 at ff_cold and
+  49.0 at ss_hot on the 42.5 kOhm design; it stays in the pending list. The clamp's rest
+  level against its drivers' trip, which resistor loads and an inverter do not hold over
+  supply and process, is the cause left to fix (entries above).
 - Input time constant: runs/input_tau (run of 2026-12-24) gives 5.07 ns at ss_hot from the
   63% point of a 1 uA step, over the 4.8 ns budget, and 4.28 ns from the -3 dB point. The
   response is not single-pole: the switch's on-resistance into the gate capacitance adds
