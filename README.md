@@ -26,41 +26,57 @@ in Magic and simulated extracted in every locked row.
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet), from the clean-clone CI
-run of commit 4a21247 on 2026-12-24 (`signoff run signoff/citmora.toml`, spec/table.md of
-that run). Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and
-ff_cold (1.32 V, 0 C). The worst value over the corners a row is judged at is given.
+Every figure below is from one run: `.ci/run` on a clean clone of commit ba51eb6 with an
+empty HOME, 2026-12-24, which ended SIGNOFF OPEN for signoff/citmora.toml (only rows of
+signoff/pending failed) and SIGNOFF PASS for signoff/comparison_cell.toml; the figures are
+that run's spec/values.csv of each configuration. Corners are tt (1.2 V, 27 C), ss_hot
+(1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C); the worst value over the
+corners a row is judged at is given.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Ramp, codes out of order or missing | 0 | 0 codes | tt | met, schematic |
-| Steps, wrong registered codes at 80 MS/s | 0 | 0 codes | all four corners | met, schematic |
-| Steps, wrong comparator decisions at 80 MS/s | 0 | 0 | all four corners | met, schematic |
-| Steps at 120 MS/s (stretch) | 0 | 8 codes | ss_cold | missed, schematic |
-| Threshold at -12, -4, +4, +12 uA | ±1 uA | -11.925, -3.975, 3.975, 11.925 uA | tt | met, schematic |
-| Threshold sigma, -4 uA | 0.6666 uA | 0.517 uA | ss_cold, 30 samples | met, schematic |
-| Threshold sigma, +12 uA | 0.6666 uA | 0.624 uA | ss_cold, 30 samples | met, schematic |
-| Threshold sigma, +4 uA | 0.6666 uA | 0.723 uA | ss_cold, 30 samples | missed, schematic (pending) |
-| Threshold sigma, -12 uA | 0.6666 uA | 0.794 uA | ss_cold, 30 samples | missed, schematic (pending) |
-| Held-current error | 0.3 uA | 0.174 uA | ss_cold | met, schematic |
-| Held-current error (stretch) | 0.15 uA | 0.174 uA | ss_cold | missed, schematic |
-| CMFB phase margin, track and hold | 55 deg | 56.9 deg | ss_cold, hold | met, schematic |
-| CMFB start-up after the supply ramp | 500 ns | 335.8 ns | ff_cold | met, schematic |
-| Headroom at full-scale input | 0 mV | 9.5 mV | ss_cold | met, schematic |
-| Power, encoder included | 1.0 mW | 0.327 mW | tt | met, schematic |
-| Model, encoder bench, reset test, flow | | not measured | | not built yet (pending) |
+Source: "extracted" is the comparison cell's Magic extraction alone. "Quantizer, cell
+extracted" is the whole quantizer with the comparison cell (memory cell, CMFB amplifier,
+one copy and the -12 uA comparator) extracted and every other cell from its schematic;
+each run's cells.spice opens with the extracted cell, and signoff's own table labels these
+rows "on the schematic". "Schematic" is a bench that opens schematic cells only.
 
-The run took 22 min 42 s on 8 cores, of which the specification rows took 1,319 s.
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Ramp, codes out of order or missing | 0 | 0 codes | tt | quantizer, cell extracted | met |
+| Steps, wrong registered codes at 80 MS/s | 0 | 0 codes | all four corners | quantizer, cell extracted | met |
+| Steps, wrong comparator decisions at 80 MS/s | 0 | 0 | all four corners | quantizer, cell extracted | met |
+| Steps at 120 MS/s (stretch) | 0 | 8 codes | every corner | quantizer, cell extracted | missed |
+| Threshold at -12, -4, +4, +12 uA | ±1 uA | -12.04, -4.03, 4.03, 12.08 uA | tt | quantizer, cell extracted | met |
+| Threshold sigma, -12 uA | 0.6666 uA | 0.473 uA | tt (0.453 at ss_cold), 30 samples | quantizer, cell extracted | met |
+| Threshold sigma, -4 uA | 0.6666 uA | 0.448 uA | tt (0.445 at ss_cold), 30 samples | quantizer, cell extracted | met |
+| Threshold sigma, +4 uA | 0.6666 uA | 0.570 uA | tt (0.567 at ss_cold), 30 samples | quantizer, cell extracted | met |
+| Threshold sigma, +12 uA | 0.6666 uA | 0.516 uA | tt (0.502 at ss_cold), 30 samples | quantizer, cell extracted | met |
+| Held-current error | 0.3 uA | 0.184 uA | ss_cold | quantizer, cell extracted (a schematic copy is read) | met |
+| Held-current error of the drawn copy | 0.3 uA | 0.189 uA | ss_cold | extracted (cell_hold) | met |
+| Held-current error (stretch) | 0.15 uA | 0.184 uA | ss_cold | quantizer, cell extracted | missed |
+| CMFB phase margin, track and hold | 55 deg | 70.6 deg | ss_cold, hold | schematic (the bench opens mem_core and cmfb_ota) | met |
+| CMFB start-up after the supply ramp | 500 ns | 360.8 ns | ff_cold | quantizer, cell extracted | met |
+| Headroom at full-scale input | 0 mV | 17.4 mV | ss_cold | quantizer, cell extracted | met |
+| Power, encoder included | 1.0 mW | 0.631 mW | tt | quantizer, cell extracted | met |
+| Step residue after 32 uA (stretch, the project's) | 1.5 uA | 5.03 uA | ss_hot | quantizer, cell extracted | missed |
+| Step residue after 4, 8, 16 uA (printed, no limit) | | 0.63, 1.26, 2.51 uA | ss_hot | quantizer, cell extracted | |
+| Clamp loop phase margin (the project's) | 45 deg | 36.5 deg | ss_cold | schematic (a comparator and copy opened alone) | missed (pending) |
+| Decisions of the drawn comparator at -4, +4, +12 uA | 0 | 0 | all four corners | extracted (cell_steps) | met |
+| Farthest N+ from a substrate tie (LU.b) | 20 um | 16.42 um | drawn cell | layout | met |
+| Wide-line spacing, least margin over the rule | 0 um | 1.0 um | drawn cell | layout | met |
+| DRC, LVS, extraction of the comparison cell | clean | clean, 4945 um2 | drawn cell | layout | met |
+| Model, encoder bench, reset test, flow | | not measured | | | not built yet (pending) |
 
-Since that run the comparator was redesigned and the comparison cell drawn; the table
-above is not yet renewed. Figures from this work, each from the bench and corner named in
-doc/failures.md: on the extracted cell with the clamp loads of 47.5 um, threshold sigma at
-ss_cold over 8 samples 0.35 to 0.56 uA, headroom 16.2 mV at ss_cold and -22.3 mV at
-ff_cold, one wrong code at ss_cold in the steps bench, one wrong decision at ss_hot in
-cell_steps; DRC and LVS of the drawn cell pass (4945 um2). The full run of 2026-12-24 on the
-57.5 um loads met every transistor row at tt, and at ss_cold missed the mismatch rows
-(1.56 to 2.07 uA) and steps (one code); step residue at 32 uA was 5.03 uA at ss_hot
-(stretch, 1.5 uA). The open rows are in signoff/pending.
+The step residues are the first conversion's error after a step, referred to the input,
+the worst of the up and down steps; the input's time constant at ss_hot (runs/input_tau,
+5.07 ns) was recorded before the comparator's redesign and has not been run again.
+The CMFB margin with the drawn cell's wiring has not been measured: the CMFB bench opens
+the schematic cells, and neither a loop opened in the extracted netlist nor the schematic
+margin with the extracted capacitances added has been run.
+
+The run took 49 min 20 s on 8 cores, of which signoff/citmora.toml's rows took 2,694 s and
+signoff/comparison_cell.toml's 212 s; `make crossings` ran beside it on two of the cores.
+That is over the 30 minutes the project aims at. The threshold search is most of it: 62
+runs of about 2 CPU-minutes each (two corners of 30 samples and their nominal runs).
 
 ## Using it
 
@@ -71,8 +87,8 @@ and the configuration prints SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem cells, maps the encoder onto the kit's standard cells, and runs the main job, the ramp at the typical corner, printing its code sequence |
-| `make test` | The project's own tests (tests/run_tests.tcl), then `signoff run` on every configuration in signoff/, then prints the ramp's code sequence from the log of that run |
+| `make` | Netlists the xschem cells, maps the encoder onto the kit's standard cells, draws the comparison cell, and runs the main job, the ramp at the typical corner, printing its code sequence; about 15 minutes on a clean clone (2026-12-24), most of it the ramp, which prints nothing until it ends |
+| `make test` | The project's own tests (tests/run_tests.tcl), then `signoff run` on every configuration in signoff/, then prints the ramp's code sequence from the log of that run; 49 min on 8 cores in the run above |
 
 `make lock` copies the locked limits into signoff/ (they are never edited), and `make runs`
 renews the records under runs/, which are kept outside CI. `make crossings` runs the short
