@@ -181,8 +181,10 @@ that covers it. Rows of the configuration are run by ``signoff run signoff/citmo
        before any wiring of the drawn cell.
      - medium
      - An rppd of about 8 kOhm in series with the compensation cmim adds a zero near
-       unity gain. Hold margin is 70.6 degrees at ss_cold on the schematic.
-     - ``cmfb_phase_margin`` row, extracted
+       unity gain. Hold margin is 70.6 degrees at ss_cold on the schematic, and 69.0 with
+       the extracted cell's wiring capacitance in place of the estimates
+       (runs/cmfb_extracted; the loop is not opened in the extracted netlist).
+     - ``cmfb_phase_margin`` row (schematic cells) and runs/cmfb_extracted
    * - 21
      - Headroom was 9.5 mV at ss_cold.
      - medium

@@ -69,9 +69,27 @@ rows "on the schematic". "Schematic" is a bench that opens schematic cells only.
 The step residues are the first conversion's error after a step, referred to the input,
 the worst of the up and down steps; the input's time constant at ss_hot (runs/input_tau,
 5.07 ns) was recorded before the comparator's redesign and has not been run again.
-The CMFB margin with the drawn cell's wiring has not been measured: the CMFB bench opens
-the schematic cells, and neither a loop opened in the extracted netlist nor the schematic
-margin with the extracted capacitances added has been run.
+The CMFB bench opens the schematic cells with estimated wiring. With the extracted cell's
+wiring capacitance on vcmfb, vcms, gp, gn and the drains instead (runs/cmfb_extracted, a
+hand run on a copy of the bench, 2026-12-24), the margin is 69.0 degrees at ss_cold in
+hold; a loop opened in the extracted netlist itself has not been run.
+
+At the crossings of the specification's ranges (`make crossings`, runs/crossings/result.txt,
+2026-12-24, on ba51eb6's circuit) the short benches keep every row but one: the headroom
+row, which the specification sets at ss_cold alone, is missed at ff_hot_lv (-35.4 mV),
+fs_hot (-37.8 mV), sf_hot (-27.1 mV), ss_cold_bcs (-64.5 mV) and ss_hot_bcs (-121.5 mV).
+These misses are listed here and in doc/failures.md and are not mended; the stretch rows
+decisions_120 and hold_error_015 are missed there as at the four corners.
+Four of the 45 runs (fs_cold steps, startup and hold, fs_hot steps) timed out on a first
+try while they ran at a lowered priority beside CI, and were run again to the end.
+
+The mismatch budget (`make mismatch-budget`, runs/mismatch_budget/result.txt, 2026-12-24,
+schematic cells, 8 samples a group with mismatch switched off in every other group) gives
+the comparators 0.17 to 0.48 uA and the bank 0.07 to 0.19 uA at tt and ss_cold, the
+memory cell 0.21 to 0.27 uA and the copies 0.18 to 0.36 uA. The issue's budget of 0.2 uA
+for the comparators and bank together is missed at every threshold; the worst is the
+comparators' 0.48 uA at the -12 uA threshold at tt. With 8 samples a group the root-sum-square (0.36 to
+0.65 uA) is a rough figure beside the full run's 30 samples (0.45 to 0.57 uA).
 
 The run took 49 min 20 s on 8 cores, of which signoff/citmora.toml's rows took 2,694 s and
 signoff/comparison_cell.toml's 212 s; `make crossings` ran beside it on two of the cores.
@@ -108,7 +126,7 @@ ramp's log from RAMP_LOG and fails when the log holds no code line.
 | benches/ | One ngspice deck a bench; benches/measure/ holds the measurements they include |
 | signoff/ | citmora.toml, comparison_cell.toml (the drawn cell, kind analog), the locked limits, and the pending list |
 | tests/ | Tests of the measurements on synthetic signals, the rules script on small drawn layouts, the headroom bench's device search, the encoder's transistor-level smoke deck, and the planted faults (tests/faults) |
-| runs/ | Recorded runs: the gate switch's Vt against L at ss_cold, the input time constant at ss_hot, the short benches at the crossings, and the mismatch budget by cell group |
+| runs/ | Recorded runs: the gate switch's Vt against L at ss_cold, the input time constant at ss_hot, the short benches at the crossings, the mismatch budget by cell group, and the CMFB margin with the drawn cell's wiring |
 | doc/ | The design review table and the design failure notes |
 
 The six analog schematics were first typed out by a short script from a SPICE listing of

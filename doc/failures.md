@@ -248,6 +248,14 @@ the clamp loop 36.5 degrees at ss_cold (33.9 on 50 kOhm).
   49.0 at ss_hot on the 42.5 kOhm design; it stays in the pending list. The clamp's rest
   level against its drivers' trip, which resistor loads and an inverter do not hold over
   supply and process, is the cause left to fix (entries above).
+- Headroom at the crossings (runs/crossings/result.txt, 2026-12-24): -35.4 mV at ff_hot_lv,
+  -37.8 at fs_hot, -27.1 at sf_hot, -64.5 at ss_cold_bcs and -121.5 at ss_hot_bcs, against
+  17.4 mV at ss_cold, where the specification sets the row. Not mended; the device that
+  runs out of margin at each has not been read.
+- Mismatch budget (runs/mismatch_budget/result.txt): the comparators alone give 0.17 to
+  0.48 uA, over the issue's 0.2 uA for comparators and bank together. The comparators'
+  voltage offsets are referred to the input through the common-mode resistors, so the
+  entry on the first decision after a step bears on this too.
 - Input time constant: runs/input_tau (run of 2026-12-24) gives 5.07 ns at ss_hot from the
   63% point of a 1 uA step, over the 4.8 ns budget, and 4.28 ns from the -3 dB point. The
   response is not single-pole: the switch's on-resistance into the gate capacitance adds
