@@ -88,8 +88,9 @@ schematic cells, 8 samples a group with mismatch switched off in every other gro
 the comparators 0.17 to 0.48 uA and the bank 0.07 to 0.19 uA at tt and ss_cold, the
 memory cell 0.21 to 0.27 uA and the copies 0.18 to 0.36 uA. The issue's budget of 0.2 uA
 for the comparators and bank together is missed at every threshold; the worst is the
-comparators' 0.48 uA at the -12 uA threshold at tt. With 8 samples a group the root-sum-square (0.36 to
-0.65 uA) is a rough figure beside the full run's 30 samples (0.45 to 0.57 uA).
+comparators' 0.48 uA at the -12 uA threshold at tt. With 8 samples a group the
+root-sum-square (0.36 to 0.65 uA) is a rough figure beside the full run's 30 samples
+(0.45 to 0.57 uA).
 
 The run took 49 min 20 s on 8 cores, of which signoff/citmora.toml's rows took 2,694 s and
 signoff/comparison_cell.toml's 212 s; `make crossings` ran beside it on two of the cores.
