@@ -1,30 +1,14 @@
-* thresholds: bisection of each threshold from the DC point at each trial input
+* thresholds: each threshold searched from the DC point at each trial input
 .param fs=80e6
 .include benches/quantizer_bench.spice
 
-* Every trial starts from the DC point in track, so phi1 falls 0.5 ns in.
-.param tshift={1/fs-4.1n}
+* GUIDES for the search: each comparator's latch differential, qa - qb, one for each
+* threshold. The drawn comparator's nets have the names of its extracted netlist, so a
+* run with --schematic takes the guides of runs/mismatch_budget/thresholds.sp instead.
+bg0 g0 0 v = v(xq.xcell.xcomp_qa) - v(xq.xcell.xcomp_qb)
+bg1 g1 0 v = v(xq.xcomp1.qa) - v(xq.xcomp1.qb)
+bg2 g2 0 v = v(xq.xcomp2.qa) - v(xq.xcomp2.qb)
+bg3 g3 0 v = v(xq.xcomp3.qa) - v(xq.xcomp3.qb)
 
-vlevel level 0 dc 0
-
-.control
-set num_threads=1
-save v(t3) v(t2) v(t1) v(t0) v(xq.gp)
-let tperv = @vtper[dc] - @vtshift[dc]
-set tper = "$&tperv"
-let vhalfv = @vdd[dc]/2
-set vhalf = "$&vhalfv"
-set drawnode = "xq.gp"
-.endc
-.include benches/measure/threshold_search.inc
-.control
-if $search_ok eq 1
-  echo "thr_m12 = $thr0"
-  echo "thr_m4 = $thr1"
-  echo "thr_p4 = $thr2"
-  echo "thr_p12 = $thr3"
-else
-  echo "thresholds: a trial could not be read"
-end
-.endc
+.include benches/measure/threshold_bench.inc
 .end

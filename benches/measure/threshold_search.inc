@@ -1,7 +1,21 @@
-* Bisection of the four thresholds to 0.05 uA, one conversion a trial from the
-* DC point at the trial's input. Needs shell variables tper (the end of the
-* conversion, phi2 falling at tper - 0.25 ns), vhalf and drawnode,
-* a DC source vlevel driving node level in uA, and v(t3) to v(t0).
+* Search of the four thresholds to a bracket of 0.05 uA at most, one conversion a
+* trial from the DC point at the trial's input. Needs shell variables tper (the end
+* of the conversion, phi2 falling at tper - 0.25 ns), vhalf and drawnode, a DC
+* source vlevel driving node level in uA, the decisions v(t0) to v(t3), and a guide
+* v(g0) to v(g3) for each comparator: its latch's differential, of which only the
+* magnitude is used.
+*
+* The decisions alone set the answer: a threshold is the middle of the narrowest
+* pair of trials whose decisions differ, as in a bisection. The guide only chooses
+* where the next trial goes. A latch regenerating from a difference d reaches 0.5 V at
+* a time tc that grows as -tau*ln|d|, so exp(-tc/tau), signed by the decision, grows
+* about linearly with the input's distance from the threshold, and is zero there;
+* tau comes from the first trial's rise from 0.1 to 0.5 V. The next trial goes to the
+* secant of the last two trials' guides, or halfway across the bracket where the
+* secant is of no use (the wrong slope, outside the bracket, or after eight trials),
+* and never within 0.04 uA of a bracket's end: it then goes 0.045 uA inside it, to
+* close the bracket. A threshold left open after 14 trials fails the search.
+*
 * The input is changed with alter and never with reset, so every trial of a run
 * keeps one mismatch draw. The DC voltage of drawnode is compared between the
 * first trial and a repeat of it at the end to show that.
@@ -10,21 +24,31 @@ set tm = "$tper"
 let tmv = $tper - 0.3n
 set tread = "$&tmv"
 set search_ok = 1
+let trials = 0
 set k = 0
 foreach nominal -12 -4 4 12
-  let lowv = $nominal - 3.2
-  let highv = $nominal + 3.2
-  set low = "$&lowv"
-  set high = "$&highv"
-  let gap = $high - $low
+  let lo = $nominal - 3.2
+  let hi = $nominal + 3.2
+  let x = $nominal
+  let ntr = 0
+  let tau = -1
+  let xp = 0
+  let fp = 0
+  let gap = hi - lo
   while gap gt 0.05
-    let midv = ($low + $high)/2
-    set mid = "$&midv"
-    alter vlevel dc = $mid
+    if ntr ge 14
+      set search_ok = 0
+      echo "threshold search: threshold $k still open after 14 trials"
+      break
+    end
+    set xs = "$&x"
+    alter vlevel dc = $xs
     tran 20p $tm
+    let ntr = ntr + 1
+    let trials = trials + 1
     if $k eq 0
       if $?first_level eq 0
-        set first_level = "$mid"
+        set first_level = "$xs"
         let first_draw = v($drawnode)[0]
         set first_draw = "$&first_draw"
       end
@@ -33,26 +57,121 @@ foreach nominal -12 -4 4 12
     meas tran bit find v(t$k) at=$tread
     if bit lt -0.5
       set search_ok = 0
+      echo "threshold search: decision t$k could not be read"
+      break
     end
+
+    * guide: the time at which the latch differential first reaches 0.5 V, found
+    * between the two samples around it (a time past the read stands for none)
+    let gv = 1e30
+    meas tran gv find v(g$k) at=$tread
+    if gv gt 1e29
+      set search_ok = 0
+      echo "threshold search: guide g$k could not be read"
+      break
+    end
+    let gm = abs(v(g$k))
+    let tc = $tread
+    let ti = vecmin(time + 1*(gm lt 0.5))
+    if ti lt $tread
+      let tq = vecmax(time*(time lt ti))
+      let gi = vecmax(gm*(time eq ti))
+      let gq = vecmax(gm*(time eq tq))
+      let tc = ti
+      if gi gt gq
+        let tc = tq + (0.5 - gq)*(ti - tq)/(gi - gq)
+      end
+    end
+    * the latch's regeneration time constant, from 0.1 to 0.5 V in the first trial
+    if tau lt 0
+      let tau = 0.1n
+      let ti = vecmin(time + 1*(gm lt 0.1))
+      if ti lt tc
+        let tq = vecmax(time*(time lt ti))
+        let gi = vecmax(gm*(time eq ti))
+        let gq = vecmax(gm*(time eq tq))
+        let tlow = ti
+        if gi gt gq
+          let tlow = tq + (0.1 - gq)*(ti - tq)/(gi - gq)
+        end
+        if tc gt tlow
+          let tau = (tc - tlow)/ln(5)
+        end
+      end
+    end
+    * the distance to the threshold goes as exp(-tc/tau), signed by the decision
+    let f = exp(($tread - tc)/tau) - 1
+    if bit lt $vhalf
+      let f = -f
+    end
+
     if bit gt $vhalf
-      set high = "$mid"
+      let hi = x
     else
-      set low = "$mid"
+      let lo = x
     end
-    let gap = $high - $low
+    let gap = hi - lo
+    if gap le 0.05
+      break
+    end
+
+    * next trial
+    let e = (lo + hi)/2
+    if ntr eq 1
+      if bit gt $vhalf
+        let e = x - 0.3
+      else
+        let e = x + 0.3
+      end
+    else
+      let dslope = (f - fp)*(x - xp)
+      if dslope gt 0
+        let e = x - f*(x - xp)/(f - fp)
+      end
+    end
+    if ntr ge 8
+      let e = (lo + hi)/2
+    end
+    if e le lo
+      let e = (lo + hi)/2
+    end
+    if e ge hi
+      let e = (lo + hi)/2
+    end
+    let below = e - lo
+    let above = hi - e
+    if below lt 0.04
+      let e = lo + 0.045
+    else
+      if above lt 0.04
+        let e = hi - 0.045
+      else
+        let e = e + 0.015
+      end
+    end
+    let xp = x
+    let fp = f
+    let x = e
+    let gap = hi - lo
   end
-  let thrv = ($low + $high)/2
+  if $search_ok eq 0
+    break
+  end
+  let thrv = (lo + hi)/2
   set thr$k = "$&thrv"
   let kv = $k + 1
   set k = "$&kv"
 end
 
 * same draw in the last trial as in the first
-alter vlevel dc = $first_level
-tran 20p $tm
-let draw_shift = abs(v($drawnode)[0] - $first_draw)
-if draw_shift gt 1u
-  set search_ok = 0
-  echo "threshold search: the DC point moved by $&draw_shift V between trials"
+if $search_ok eq 1
+  alter vlevel dc = $first_level
+  tran 20p $tm
+  let draw_shift = abs(v($drawnode)[0] - $first_draw)
+  if draw_shift gt 1u
+    set search_ok = 0
+    echo "threshold search: the DC point moved by $&draw_shift V between trials"
+  end
+  echo "threshold search: $&trials trials"
 end
 .endc

@@ -1,8 +1,8 @@
 thresholds: four ideal comparators at -11.3, -4.6, 3.9 and 12.7 uA
-* expect thr_m12 = -11.3 +- 0.05
-* expect thr_m4 = -4.6 +- 0.05
-* expect thr_p4 = 3.9 +- 0.05
-* expect thr_p12 = 12.7 +- 0.05
+* expect thr_m12 = -11.3 +- 0.03
+* expect thr_m4 = -4.6 +- 0.03
+* expect thr_p4 = 3.9 +- 0.03
+* expect thr_p12 = 12.7 +- 0.03
 
 * INPUT, in uA, set by each trial
 vlevel level 0 dc 0
@@ -12,6 +12,13 @@ bt0 t0 0 v = 1.2*(v(level) > -11.3)
 bt1 t1 0 v = 1.2*(v(level) > -4.6)
 bt2 t2 0 v = 1.2*(v(level) > 3.9)
 bt3 t3 0 v = 1.2*(v(level) > 12.7)
+
+* GUIDES, a latch's differential: regenerating from the input's distance to the
+* threshold with a 0.5 ns time constant, positive below it, saturating at 1.1 V
+bg0 g0 0 v = 1.1*tanh(0.05*(-11.3 - v(level))*exp(time/0.5n))
+bg1 g1 0 v = 1.1*tanh(0.05*(-4.6 - v(level))*exp(time/0.5n))
+bg2 g2 0 v = 1.1*tanh(0.05*(3.9 - v(level))*exp(time/0.5n))
+bg3 g3 0 v = 1.1*tanh(0.05*(12.7 - v(level))*exp(time/0.5n))
 
 * MISMATCH NODE, fixed
 vdraw draw 0 0.4

@@ -1,0 +1,29 @@
+* The threshold bench around the quantizer, after benches/quantizer_bench.spice and
+* the deck's guides g0 to g3: the input source, the trial's timing, the search and
+* its figures.
+
+* Every trial starts from the DC point in track, so phi1 falls 0.5 ns in.
+.param tshift={1/fs-4.1n}
+
+vlevel level 0 dc 0
+
+.control
+set num_threads=1
+save v(t3) v(t2) v(t1) v(t0) v(g3) v(g2) v(g1) v(g0) v(xq.gp)
+let tperv = @vtper[dc] - @vtshift[dc]
+set tper = "$&tperv"
+let vhalfv = @vdd[dc]/2
+set vhalf = "$&vhalfv"
+set drawnode = "xq.gp"
+.endc
+.include benches/measure/threshold_search.inc
+.control
+if $search_ok eq 1
+  echo "thr_m12 = $thr0"
+  echo "thr_m4 = $thr1"
+  echo "thr_p4 = $thr2"
+  echo "thr_p12 = $thr3"
+else
+  echo "thresholds: a trial could not be read"
+end
+.endc
