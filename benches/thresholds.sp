@@ -1,14 +1,6 @@
 * thresholds: each threshold searched from the DC point at each trial input
 .param fs=80e6
 .include benches/quantizer_bench.spice
-
-* GUIDES for the search: each comparator's latch differential, qa - qb, one for each
-* threshold. The drawn comparator's nets have the names of its extracted netlist, so a
-* run with --schematic takes the guides of runs/mismatch_budget/thresholds.sp instead.
-bg0 g0 0 v = v(xq.xcell.xcomp_qa) - v(xq.xcell.xcomp_qb)
-bg1 g1 0 v = v(xq.xcomp1.qa) - v(xq.xcomp1.qb)
-bg2 g2 0 v = v(xq.xcomp2.qa) - v(xq.xcomp2.qb)
-bg3 g3 0 v = v(xq.xcomp3.qa) - v(xq.xcomp3.qb)
-
+.include benches/measure/threshold_guides.inc
 .include benches/measure/threshold_bench.inc
 .end

@@ -26,7 +26,7 @@ in Magic and simulated extracted in every locked row.
 
 ## Results
 
-Every figure below is from one run: `.ci/run` on a clean clone of commit ba51eb6 with an
+Every figure below is from one run: `.ci/run` on a clean clone of commit 4f5fa4a with an
 empty HOME, 2026-12-24, which ended SIGNOFF OPEN for signoff/citmora.toml (only rows of
 signoff/pending failed) and SIGNOFF PASS for signoff/comparison_cell.toml; the figures are
 that run's spec/values.csv of each configuration. Corners are tt (1.2 V, 27 C), ss_hot
@@ -45,11 +45,11 @@ rows "on the schematic". "Schematic" is a bench that opens schematic cells only.
 | Steps, wrong registered codes at 80 MS/s | 0 | 0 codes | all four corners | quantizer, cell extracted | met |
 | Steps, wrong comparator decisions at 80 MS/s | 0 | 0 | all four corners | quantizer, cell extracted | met |
 | Steps at 120 MS/s (stretch) | 0 | 8 codes | every corner | quantizer, cell extracted | missed |
-| Threshold at -12, -4, +4, +12 uA | ±1 uA | -12.04, -4.03, 4.03, 12.08 uA | tt | quantizer, cell extracted | met |
-| Threshold sigma, -12 uA | 0.6666 uA | 0.473 uA | tt (0.453 at ss_cold), 30 samples | quantizer, cell extracted | met |
-| Threshold sigma, -4 uA | 0.6666 uA | 0.448 uA | tt (0.445 at ss_cold), 30 samples | quantizer, cell extracted | met |
-| Threshold sigma, +4 uA | 0.6666 uA | 0.570 uA | tt (0.567 at ss_cold), 30 samples | quantizer, cell extracted | met |
-| Threshold sigma, +12 uA | 0.6666 uA | 0.516 uA | tt (0.502 at ss_cold), 30 samples | quantizer, cell extracted | met |
+| Threshold at -12, -4, +4, +12 uA | ±1 uA | -12.02, -4.02, 4.02, 12.08 uA | tt | quantizer, cell extracted | met |
+| Threshold sigma, -12 uA | 0.6666 uA | 0.471 uA | tt (0.450 at ss_cold), 30 samples | quantizer, cell extracted | met |
+| Threshold sigma, -4 uA | 0.6666 uA | 0.448 uA | tt (0.447 at ss_cold), 30 samples | quantizer, cell extracted | met |
+| Threshold sigma, +4 uA | 0.6666 uA | 0.565 uA | tt (0.559 at ss_cold), 30 samples | quantizer, cell extracted | met |
+| Threshold sigma, +12 uA | 0.6666 uA | 0.510 uA | tt (0.502 at ss_cold), 30 samples | quantizer, cell extracted | met |
 | Held-current error | 0.3 uA | 0.184 uA | ss_cold | quantizer, cell extracted (a schematic copy is read) | met |
 | Held-current error of the drawn copy | 0.3 uA | 0.189 uA | ss_cold | extracted (cell_hold) | met |
 | Held-current error (stretch) | 0.15 uA | 0.184 uA | ss_cold | quantizer, cell extracted | missed |
@@ -84,18 +84,34 @@ Four of the 45 runs (fs_cold steps, startup and hold, fs_hot steps) timed out on
 try while they ran at a lowered priority beside CI, and were run again to the end.
 
 The mismatch budget (`make mismatch-budget`, runs/mismatch_budget/result.txt, 2026-12-24,
-schematic cells, 8 samples a group with mismatch switched off in every other group) gives
-the comparators 0.17 to 0.48 uA and the bank 0.07 to 0.19 uA at tt and ss_cold, the
-memory cell 0.21 to 0.27 uA and the copies 0.18 to 0.36 uA. The issue's budget of 0.2 uA
-for the comparators and bank together is missed at every threshold; the worst is the
-comparators' 0.48 uA at the -12 uA threshold at tt. With 8 samples a group the
-root-sum-square (0.36 to 0.65 uA) is a rough figure beside the full run's 30 samples
-(0.45 to 0.57 uA).
+with the bisection search of that date, schematic cells, 8 samples a group with mismatch
+switched off in every other group) gives the comparators 0.17 to 0.48 uA and the bank
+0.07 to 0.19 uA at tt and ss_cold, the memory cell 0.21 to 0.27 uA and the copies 0.18 to
+0.36 uA. Our budget of 0.2 uA for the comparators and bank together is missed at every
+threshold. The worst is the comparators' 0.48 uA at the -12 uA threshold at tt. With 8
+samples a group the root-sum-square (0.36 to 0.65 uA) is a rough figure beside the full
+run's 30 samples (0.45 to 0.57 uA).
 
-The run took 49 min 20 s on 8 cores, of which signoff/citmora.toml's rows took 2,694 s and
-signoff/comparison_cell.toml's 212 s; `make crossings` ran beside it on two of the cores.
-That is over the 30 minutes the project aims at. The threshold search is most of it: 62
-runs of about 2 CPU-minutes each (two corners of 30 samples and their nominal runs).
+The run took 25 min 16 s on 8 cores, of which signoff/citmora.toml's rows took 1,322 s and
+signoff/comparison_cell.toml's 140 s; two logic helpers' short runs shared the machine
+near its end. Summed over the run folders, the benches took these wall times (an upper
+bound on their CPU time, with about eight runs at once):
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| thresholds | 61 | 80 |
+| steps | 8 | 34 |
+| startup | 4 | 22 |
+| ramp | 1 | 11 |
+| step_residue | 4 | 11 |
+| hold | 4 | 6 |
+| power, headroom, cmfb, clamp | 14 | 3 |
+| comparison_cell: cell_steps, cell_hold, rules | 20 | 14 |
+
+The threshold search reads each comparator's latch as a guide to place its trials, so it
+takes 13 to 22 trials where a bisection took 29, and every simulation uses ngspice's KLU
+solver, about a third faster than its default here. Both changes leave the thresholds as
+they were within the search's resolution (runs/threshold_search/result.txt).
 
 ## Using it
 
@@ -107,7 +123,7 @@ and the configuration prints SIGNOFF OPEN.
 | Command | What it does |
 |---|---|
 | `make` | Netlists the xschem cells, maps the encoder onto the kit's standard cells, draws the comparison cell, and runs the main job, the ramp at the typical corner, printing its code sequence; about 15 minutes on a clean clone (2026-12-24), most of it the ramp, which prints nothing until it ends |
-| `make test` | The project's own tests (tests/run_tests.tcl), then `signoff run` on every configuration in signoff/, then prints the ramp's code sequence from the log of that run; 49 min on 8 cores in the run above |
+| `make test` | The project's own tests (tests/run_tests.tcl), then `signoff run` on every configuration in signoff/, then prints the ramp's code sequence from the log of that run; 25 min on 8 cores in the run above |
 
 `make lock` copies the locked limits into signoff/ (they are never edited), and `make runs`
 renews the records under runs/, which are kept outside CI. `make crossings` runs the short

@@ -241,9 +241,9 @@ met at the four corners, cell_decisions met in signoff/comparison_cell.toml, hea
 the clamp loop 36.5 degrees at ss_cold (33.9 on 50 kOhm).
 
 ## Open failures
-- Threshold mismatch: on the 42.5 kOhm common-mode resistors, `signoff sim thresholds`
-  with 30 samples at tt and ss_cold (2026-12-24) met all four rows, 0.45 to 0.57 uA; the
-  issue's aim of 0.55 uA is missed at +4 uA (0.570 at tt, 0.567 at ss_cold).
+- Threshold mismatch: on the 42.5 kOhm common-mode resistors every row is met with 30
+  samples at tt and ss_cold, 0.45 to 0.57 uA (CI run of 4f5fa4a). Our aim of 0.55 uA is
+  missed at +4 uA (0.565 at tt, 0.559 at ss_cold).
 - Clamp loop margin (the project's own row): 36.5 degrees at ss_cold, 45.0 at ff_cold and
   49.0 at ss_hot on the 42.5 kOhm design; it stays in the pending list. The clamp's rest
   level against its drivers' trip, which resistor loads and an inverter do not hold over
@@ -253,7 +253,7 @@ the clamp loop 36.5 degrees at ss_cold (33.9 on 50 kOhm).
   17.4 mV at ss_cold, where the specification sets the row. Not mended; the device that
   runs out of margin at each has not been read.
 - Mismatch budget (runs/mismatch_budget/result.txt): the comparators alone give 0.17 to
-  0.48 uA, over the issue's 0.2 uA for comparators and bank together. The comparators'
+  0.48 uA, over our budget of 0.2 uA for comparators and bank together. The comparators'
   voltage offsets are referred to the input through the common-mode resistors, so the
   entry on the first decision after a step bears on this too.
 - Input time constant: runs/input_tau (run of 2026-12-24) gives 5.07 ns at ss_hot from the
