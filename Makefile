@@ -73,6 +73,7 @@ test-own: build test-rules
 	tclsh tests/run_tests.tcl
 	tclsh scripts/mismatch_budget.tcl --selftest
 	tclsh tests/run_headroom_tests.tcl
+	tclsh tests/run_model_tests.tcl
 
 # layout/rules.py, the project's own measure of LU.b and the wide-line spacing
 .PHONY: test-rules

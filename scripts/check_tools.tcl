@@ -1,6 +1,6 @@
 # Stops the build with a clear message when a tool or the kit is missing.
 set missing {}
-foreach tool {ngspice xschem yosys magic signoff} {
+foreach tool {ngspice xschem yosys magic signoff iverilog vvp} {
     if {[auto_execok $tool] eq ""} { lappend missing $tool }
 }
 if {[llength $missing]} {
