@@ -53,6 +53,7 @@ lock:
 RAMP_LOG ?= build/signoff/citmora.sim.ramp/spec/ramp/tt/run.log
 
 ramp: build
+	@echo "ramp: 163 conversions of the whole quantizer at tt, about 11 minutes of one core; nothing more is printed until it ends"
 	signoff sim signoff/citmora.toml ramp --corner tt
 	@$(MAKE) --no-print-directory ramp-codes
 
@@ -74,6 +75,7 @@ test-own: build test-rules
 	tclsh scripts/mismatch_budget.tcl --selftest
 	tclsh tests/run_headroom_tests.tcl
 	tclsh tests/run_model_tests.tcl
+	tclsh scripts/linearity.tcl --selftest
 
 # layout/rules.py, the project's own measure of LU.b and the wide-line spacing
 .PHONY: test-rules
@@ -136,6 +138,12 @@ $(RUNDIR)/crossings/%.txt: runs/crossings/crossings.toml
 		$(RUNDIR)/crossings/$*.log); \
 	if [ -n "$$rows" ]; then echo "$$1 $$2: $$rows"; \
 	else echo "$$1 $$2: no figure, $$(tail -n 1 $(RUNDIR)/crossings/$*.log)"; fi > $@
+
+# LINEARITY, recorded outside CI: the model's transfer curve at every corner, with
+# parameters from the model bench
+.PHONY: linearity
+linearity: build
+	tclsh scripts/linearity.tcl
 
 # MISMATCH BUDGET, recorded outside CI: each cell group alone with mismatch, against
 # the 30-sample rows of the last `signoff run signoff/citmora.toml`
