@@ -26,6 +26,10 @@ in Magic and simulated extracted in every locked row.
 
 ## Results
 
+The datasheet for a modulator designer, with the model, the noise estimate and the
+power by block, is doc/datasheet.md.
+
+
 Every figure below is from one run: `.ci/run` on a clean clone of commit 4f5fa4a with an
 empty HOME, 2026-12-24, which ended SIGNOFF OPEN for signoff/citmora.toml (only rows of
 signoff/pending failed) and SIGNOFF PASS for signoff/comparison_cell.toml; the figures are

@@ -1,0 +1,134 @@
+# Citmora datasheet
+
+Citmora is a five-level switched-current flash quantizer for a delta-sigma modulator on
+IHP SG13G2. It samples a differential input current of ±16 uA at 80 MS/s and returns a
+registered 3-bit code from 0 to 4, with thresholds at -12, -4, +4 and +12 uA. It needs no
+trim.
+
+The input is held on a fully differential NMOS current memory cell. Half-size dummy
+switches on both memory gates cancel the switches' charge, and a CMFB loop holds the
+pair's common mode. Four copies of the held current meet a cascoded PMOS bank that
+subtracts the threshold currents. Each difference goes to a regenerative comparator,
+whose thermometer output is corrected for single bubbles, encoded and registered. The
+memory cell, its CMFB amplifier, one copy and the -12 uA comparator form the comparison
+cell, which is drawn (doc/comparison_cell.png, 4945 um2) and simulated extracted.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| iinp, iinn | input | Differential input current, iin = iinp - iinn, ±16 uA full scale, common mode held by the memory cell's CMFB |
+| iref | input | 10 uA bias reference from the bench, into the cell |
+| phi1 | input | Track while high, hold from its fall |
+| phi2 | input | Latches released while high, rises 0.35 ns after phi1 falls |
+| rst_n | input | Asynchronous reset of the encoder registers, active low |
+| code2..code0 | output | Registered code, 000 to 100 |
+| t3..t0 | output | Comparator outputs (thermometer code), valid while phi2 is high |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | 0 to 70 C |
+| Conversion rate | 80 MS/s (phi1 low 3.4 ns, phi2 high 2.9 ns, 100 ps edges) |
+| Input source | 50 kOhm in parallel with 200 fF on each leg |
+| Reference | 10 uA into iref |
+
+The code of the input held at phi1's fall is registered at the next fall of phi2 into
+the encoder's input register, and leaves the output register one clock period later.
+It is valid 15.75 ns (1.26 clock periods) after the sampling edge, so a modulator sees
+two clock edges of latency.
+
+## Results
+
+Figures come from the clean-clone CI run of commit 4f5fa4a (2026-12-24) unless a row
+names another run. "Quantizer, cell extracted" is the whole quantizer with the comparison
+cell's extraction and every other block from its schematic. "Extracted" is the drawn
+cell alone. "Schematic" is a bench on schematic cells only. "Model" is the real-number
+model with parameters from its block benches at the same corner.
+
+| Row | Limit | Typical (tt) | Worst | Corner of worst | Source |
+|---|---|---|---|---|---|
+| Ramp, codes out of order | 0 | 0 | 0 | tt | quantizer, cell extracted |
+| Wrong codes, steps 2 uA from each threshold, 80 MS/s | 0 | 0 | 0 | every corner | quantizer, cell extracted |
+| Wrong comparator decisions, same steps | 0 | 0 | 0 | every corner | quantizer, cell extracted |
+| Wrong decisions of the drawn comparator moved to -4, +4, +12 uA | 0 | 0 | 0 | every corner | extracted |
+| Wrong codes at 120 MS/s (stretch) | 0 | 8 | 8 | every corner | quantizer, cell extracted |
+| Thresholds | ±1 uA of nominal | -12.02, -4.02, 4.02, 12.08 uA | the same | tt | quantizer, cell extracted |
+| Threshold sigma, 30 samples | 0.6666 uA | 0.448 to 0.565 uA | 0.565 uA (+4 uA) | tt | quantizer, cell extracted |
+| Threshold sigma at ss_cold, 30 samples | 0.6666 uA | | 0.559 uA (+4 uA) | ss_cold | quantizer, cell extracted |
+| Held-current error, a schematic copy | 0.3 uA | 0.086 uA | 0.184 uA | ss_cold | quantizer, cell extracted |
+| Held-current error, the drawn copy | 0.3 uA | 0.093 uA | 0.189 uA | ss_cold | extracted |
+| Held-current error (stretch) | 0.15 uA | 0.086 uA | 0.184 uA | ss_cold | quantizer, cell extracted |
+| CMFB phase margin, track and hold | 55 deg | 71.9 deg | 70.6 deg | ss_cold, hold | schematic |
+| CMFB phase margin with the drawn cell's wiring | 55 deg | | 69.0 deg | ss_cold, hold | schematic with extracted capacitances (runs/cmfb_extracted) |
+| CMFB start-up after the supply ramp | 500 ns | 323.3 ns | 360.8 ns | ff_cold | quantizer, cell extracted |
+| Headroom at full-scale input | 0 mV | | 17.4 mV | ss_cold | quantizer, cell extracted |
+| Power, encoder included | 1.0 mW | 0.631 mW | 0.631 mW | tt | quantizer, cell extracted |
+| Model against transistor thresholds | 0.5 uA | 0.067 uA | 0.242 uA | ss_cold | model (signoff sim of 202a806) |
+| Model thresholds | ±1 uA of nominal | -12.09, -4.02, 4.03, 12.09 uA | -12.29 uA (-12 uA) | ff_cold | model (signoff sim of 202a806) |
+| Step residue after a 32 uA step (stretch) | 1.5 uA | 3.87 uA | 5.03 uA | ss_hot | quantizer, cell extracted |
+| Clamp loop phase margin (pending) | 45 deg | 49.4 deg | 36.5 deg | ss_cold | schematic |
+| Substrate tie distance (LU.b) | 20 um | | 16.42 um | layout | extracted |
+| Space beside wide lines, margin over the rule | 0 um | | 1.0 um | layout | extracted |
+| DRC, LVS, extraction | clean | clean | clean | layout | extracted |
+
+The held-current error of the drawn copy is 0.189 uA against 0.184 uA for a schematic
+copy read in the same quantizer, and the CMFB margin drops from 70.6 to 69.0 degrees with
+the drawn cell's wiring. These are what the layout costs. The drawn comparator also
+decides about 0.2 uA above its DC balance at the slow corners (-11.53 against -11.75 uA at
+ss_cold), which the schematic comparators do not, and which the model does not carry.
+
+The logic rows (encoder bench, reset test and the OpenROAD flow) are given in the
+README's results table.
+
+## Model
+
+model/citmora_quantizer.sv is a real-number SystemVerilog model for the modulator's
+simulations. Its input iin is a real in uA, and t and code are plain logic, so the
+project's encoder and a modulator's own logic connect to it directly. It reads a
+parameter file (PARAMS) that the model bench writes at each corner:
+- the four thresholds, from a DC sweep of the quantizer in track with the latches reset;
+- the held-current error against input, from one conversion at each of nine levels;
+- the decision delay against overdrive, from one comparator at five overdrives;
+- the fraction of a full-scale step left at the end of one track phase.
+
+At phi1's fall the model holds iin plus the held-current error plus the previous value's
+unsettled fraction. Each comparator decides at phi2's rise after its delay, and a decision
+later than phi2's fall is lost. OFFSET_M12 to OFFSET_P12 shift the thresholds, and
+SIGMA_UA with SEED draws random offsets for Monte Carlo, where 0.45 to 0.57 uA matches the
+transistors' sigma. The model's transfer curve at every corner (`make linearity`,
+runs/linearity/result.txt, 2026-12-24) gives code widths of 7.84 to 8.20 uA and
+transitions within 0.30 uA of nominal.
+
+## Noise and power
+
+ngspice has no periodic noise analysis, so the noise is an estimate from .noise in
+track at 0 uA (runs/noise/result.txt, on the deck of the 4f5fa4a run). The -4 uA
+comparator's summing nodes carry 0.86 mV rms from 1 kHz to 10 GHz, which is 0.088 uA rms
+referred to the input through the low-frequency gain. That is small beside the 0.45 to
+0.57 uA threshold sigma. The latches' own noise at the decision is not included.
+
+The 0.631 mW at tt splits by block as follows (runs/power_split/result.txt, the power deck
+of the 4f5fa4a run with a 0 V source in each block's supply):
+
+| Block | Power |
+|---|---|
+| Three schematic comparators | 0.306 mW |
+| Comparison cell (memory, CMFB, copy, comparator) | 0.125 mW |
+| Threshold bank | 0.098 mW |
+| Bias | 0.050 mW |
+| Clock driver | 0.026 mW |
+| Encoder | 0.025 mW |
+
+## Not checked
+
+- The clamp loop's margin at ss_cold (36.5 degrees against our 45) stays pending. The
+  attempts are in doc/failures.md.
+- Headroom is missed at five crossings of the specification's ranges
+  (runs/crossings/result.txt), though it is met at ss_cold where the specification sets it.
+- The CMFB loop has not been opened in the extracted netlist itself.
+- Noise is not simulated in transient, because ngspice's devices are silent there.
+- The two ping-pong memory cells that could double the rate are not designed.
