@@ -75,6 +75,8 @@ test-own: build test-rules
 	tclsh scripts/mismatch_budget.tcl --selftest
 	tclsh tests/run_headroom_tests.tcl
 	tclsh tests/run_model_tests.tcl
+	tclsh tests/run_logic_tests.tcl
+	tclsh tests/run_flow_tests.tcl
 	tclsh scripts/linearity.tcl --selftest
 
 # layout/rules.py, the project's own measure of LU.b and the wide-line spacing

@@ -1,0 +1,4 @@
+# Global routing gives the router 30% less of each layer's capacity than the tracks
+# offer, which with make_tracks.tcl served on IHP; signals on Metal2 to Metal5.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

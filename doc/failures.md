@@ -240,6 +240,32 @@ met at the four corners, cell_decisions met in signoff/comparison_cell.toml, hea
 17.4 mV at ss_cold, threshold sigma over 30 samples 0.45 to 0.57 uA at tt and ss_cold, and
 the clamp loop 36.5 degrees at ss_cold (33.9 on 50 kOhm).
 
+## Threshold search guided at a fixed time
+The first guided threshold search read each latch's differential at the time it first
+reached 0.1 V in the first trial, and placed trials at the secant's zero. On sample 2 at
+tt it took 34 trials, more than the 29 of a bisection: read there, the drawn latch had not
+yet started to regenerate, and its differential crossed zero about 0.1 uA from where the
+decision changed, because the cross-coupled pair's own offset acts later. The guide is now
+the time at which the differential reaches 0.5 V, whose exponential, signed by the
+decision, is zero exactly at the threshold (13 to 22 trials over 8 samples).
+
+## Model decision delay from rounded overdrives
+The first model bench gave the model's -4 uA threshold at -3.60 uA against -4.02 uA on
+the transistors at tt. The delay trials sat at the balance plus and minus each overdrive,
+and rounding kept 0.029998 and 0.030002 uA as two rows of the delay table. Their slope in
+the log of the overdrive was -148 ns per e-fold, so below 0.03 uA the model's decisions
+came after phi2 fell and were lost. Overdrives are now kept to three digits, and both
+trials of a pair give one row, the slower. The model then agreed within 0.07 uA at tt.
+
+## Encoder flow
+- The first run of flow/run_flow.tcl stopped with PDN-0185: the automatic core was too
+  narrow for the platform's TopMetal1 supply straps. The core is now fixed at 60.48 um
+  in flow/config.mk.
+- The latches decide in about 0.6 to 1.5 ns after phi2 rises (the model bench's delay
+  table, 0.6 to 1.0 ns at tt), so t settles about 1.4 ns before phi2 falls. The flow
+  takes t at the period less 1.0 ns, which leaves the slow corner 0.14 ns of setup slack
+  once hold repair has put delay cells on t.
+
 ## Open failures
 - Threshold mismatch: on the 42.5 kOhm common-mode resistors every row is met with 30
   samples at tt and ss_cold, 0.45 to 0.57 uA (CI run of 4f5fa4a). Our aim of 0.55 uA is
