@@ -1,6 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches icarus.tcl]
 set parts {reset ramp random bubbles}
-set time_limit 600
 
 proc fail {message} {
     puts "encoder_bench: $message"
@@ -63,13 +63,6 @@ proc read_log {text} {
     return [list $checks $failures]
 }
 
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # A log given with --log is read alone, without a simulation.
 if {[llength $argv] == 2 && [lindex $argv 0] eq "--log"} {
     set log [lindex $argv 1]
@@ -82,41 +75,15 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "--log"} {
     } else {
         set dir [file join $root build encoder_bench]
     }
-    file mkdir $dir
-    set program [file join $dir encoder_bench.vvp]
-    set log [file join $dir simulation.log]
-    file delete -force $program $log
-
-    # COMPILE
     set params [file join $root tests cases encoder model_params.txt]
-    set sources {}
-    foreach source {model/citmora_quantizer.sv rtl/encoder.sv benches/encoder_bench.sv} {
-        lappend sources [file join $root $source]
+    if {![file readable $params]} {
+        fail "cannot read $params"
     }
-    foreach source [list {*}$sources $params] {
-        if {![file readable $source]} {
-            fail "cannot read $source"
-        }
+    set sources [lmap source {model/citmora_quantizer.sv rtl/encoder.sv benches/encoder_bench.sv} {file join $root $source}]
+    if {[catch {icarus_run $dir encoder_bench $sources [list MODEL_PARAMS="$params"]} text]} {
+        fail $text
     }
-    set compile_log [file join $dir compile.log]
-    if {[catch {exec iverilog -g2012 -s encoder_bench -o $program -DMODEL_PARAMS="$params" {*}$sources >& $compile_log} message]} {
-        set first [lindex [regexp -inline -line {^\S.*$} [read_file $compile_log]] 0]
-        fail "compilation failed ([string trim [expr {$first ne "" ? $first : $message}]]), see $compile_log"
-    }
-
-    # SIMULATE
-    if {[catch {exec timeout $time_limit vvp -n $program >& $log} message details]} {
-        set code [dict get $details -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
-            fail "the simulation ran past $time_limit s, see $log"
-        }
-        set said [lindex [regexp -inline -line {^(FATAL|ERROR).*$} [read_file $log]] 0]
-        if {$said eq ""} {
-            set said [lindex [split [string trim $message] \n] end]
-        }
-        fail "the simulation failed ([string trim $said]), see $log"
-    }
-    set text [read_file $log]
+    set log [file join $dir encoder_bench.log]
 } else {
     fail "usage: tclsh benches/encoder_bench.tcl ?--log SIMULATION_LOG?"
 }

@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches model_procs.tcl]
+source [file join $root benches icarus.tcl]
 
 proc fail {message} {
     puts "model: $message"
@@ -104,16 +105,11 @@ puts "model: copy gain [format %.4f [expr {$gain*1e6}]] uA/uA, parameters in $pa
 
 # MODEL THRESHOLDS
 set names {thr_m12 thr_m4 thr_p4 thr_p12}
-set compiled [file join $dir model.vvp]
-if {[catch {exec iverilog -g2012 -o $compiled [file join $root model citmora_quantizer.sv] \
-        [file join $root rtl encoder.sv] [file join $root benches model_thresholds.sv] 2>@1} message]} {
-    fail "iverilog: $message"
+set sources [lmap source {model/citmora_quantizer.sv rtl/encoder.sv benches/model_thresholds.sv} {file join $root $source}]
+if {[catch {icarus_run $dir model_thresholds $sources} output]} {
+    fail "the model's search: $output"
 }
-set here [pwd]
-cd $dir
-set status [catch {exec vvp -n $compiled 2>@1} output]
-cd $here
-if {$status || [string first "model_thresholds: done" $output] < 0} {
+if {[string first "model_thresholds: done" $output] < 0} {
     fail "the model's search did not end: [string trim $output]"
 }
 if {[catch {figures_of $output $names} model]} {

@@ -1,5 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-set time_limit 600
+source [file join $root benches icarus.tcl]
 
 proc fail {message} {
     puts "reset_test: $message"
@@ -41,13 +41,6 @@ proc read_log {text} {
     return [list $edges $held $unknown]
 }
 
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # A log given with --log is read alone, without a simulation.
 if {[llength $argv] == 2 && [lindex $argv 0] eq "--log"} {
     set log [lindex $argv 1]
@@ -60,40 +53,11 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "--log"} {
     } else {
         set dir [file join $root build reset_test]
     }
-    file mkdir $dir
-    set program [file join $dir reset_test.vvp]
-    set log [file join $dir simulation.log]
-    file delete -force $program $log
-
-    # COMPILE
-    set sources {}
-    foreach source {rtl/encoder.sv benches/reset_test.sv} {
-        lappend sources [file join $root $source]
+    set sources [lmap source {rtl/encoder.sv benches/reset_test.sv} {file join $root $source}]
+    if {[catch {icarus_run $dir reset_test $sources {}} text]} {
+        fail $text
     }
-    foreach source $sources {
-        if {![file readable $source]} {
-            fail "cannot read $source"
-        }
-    }
-    set compile_log [file join $dir compile.log]
-    if {[catch {exec iverilog -g2012 -s reset_test -o $program {*}$sources >& $compile_log} message]} {
-        set first [lindex [regexp -inline -line {^\S.*$} [read_file $compile_log]] 0]
-        fail "compilation failed ([string trim [expr {$first ne "" ? $first : $message}]]), see $compile_log"
-    }
-
-    # SIMULATE
-    if {[catch {exec timeout $time_limit vvp -n $program >& $log} message details]} {
-        set code [dict get $details -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
-            fail "the simulation ran past $time_limit s, see $log"
-        }
-        set said [lindex [regexp -inline -line {^(FATAL|ERROR).*$} [read_file $log]] 0]
-        if {$said eq ""} {
-            set said [lindex [split [string trim $message] \n] end]
-        }
-        fail "the simulation failed ([string trim $said]), see $log"
-    }
-    set text [read_file $log]
+    set log [file join $dir reset_test.log]
 } else {
     fail "usage: tclsh benches/reset_test.tcl ?--log SIMULATION_LOG?"
 }

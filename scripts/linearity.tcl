@@ -84,11 +84,8 @@ if {[catch {exec signoff sim [file join $root signoff citmora.toml] model --corn
 }
 
 # TRANSFER CURVE, one corner at a time
-set compiled [file join $out model_linearity.vvp]
-if {[catch {exec iverilog -g2012 -o $compiled [file join $root model citmora_quantizer.sv] \
-        [file join $root rtl encoder.sv] [file join $root benches model_linearity.sv] 2>@1} message]} {
-    fail "iverilog: $message"
-}
+source [file join $root benches icarus.tcl]
+set sources [lmap source {model/citmora_quantizer.sv rtl/encoder.sv benches/model_linearity.sv} {file join $root $source}]
 set lines [list "run [clock format [clock seconds] -format %Y-%m-%d -gmt 1], the model's transfer curve, 0.01 uA steps up and back down;\
 parameters from `signoff sim signoff/citmora.toml model` at each corner" \
     "corner    code widths 1 2 3 going up, then down (uA)         worst transition from nominal (uA)"]
@@ -97,11 +94,10 @@ foreach corner $corners {
     if {![file readable [file join $dir model_params.txt]]} {
         fail "no model parameters for $corner in $dir"
     }
-    set here [pwd]
-    cd $dir
-    set status [catch {exec vvp -n $compiled 2>@1} log]
-    cd $here
-    if {$status || [string first "model_linearity: done" $log] < 0} {
+    if {[catch {icarus_run $dir model_linearity $sources} log]} {
+        fail "$corner: $log"
+    }
+    if {[string first "model_linearity: done" $log] < 0} {
         fail "the model's ramp at $corner did not end: $log"
     }
     if {[catch {summary [transitions $log] $nominal} figures]} {

@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches model_procs.tcl]
+source [file join $root benches icarus.tcl]
 set work [file join $root build tests model]
 file mkdir $work
 
@@ -111,13 +112,9 @@ proc model_search {name parameters} {
     set handle [open [file join $dir model_params.txt] w]
     puts -nonewline $handle $parameters
     close $handle
-    exec iverilog -g2012 -o [file join $dir model.vvp] [file join $root model citmora_quantizer.sv] \
-        [file join $root rtl encoder.sv] [file join $root benches model_thresholds.sv] 2>@1
-    set here [pwd]
-    cd $dir
-    set status [catch {exec vvp -n model.vvp 2>@1} output]
-    cd $here
-    if {$status || [string first "model_thresholds: done" $output] < 0} {
+    set output [icarus_run $dir model_thresholds \
+        [lmap source {model/citmora_quantizer.sv rtl/encoder.sv benches/model_thresholds.sv} {file join $root $source}]]
+    if {[string first "model_thresholds: done" $output] < 0} {
         error "the model's search did not end: $output"
     }
     return [figures_of $output {thr_m12 thr_m4 thr_p4 thr_p12}]

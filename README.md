@@ -68,7 +68,12 @@ rows "on the schematic". "Schematic" is a bench that opens schematic cells only.
 | Farthest N+ from a substrate tie (LU.b) | 20 um | 16.42 um | drawn cell | layout | met |
 | Wide-line spacing, least margin over the rule | 0 um | 1.0 um | drawn cell | layout | met |
 | DRC, LVS, extraction of the comparison cell | clean | clean, 4945 um2 | drawn cell | layout | met |
-| Model, encoder bench, reset test, flow | | not measured | | | not built yet (pending) |
+| Model against transistor thresholds | 0.5 uA | 0.242 uA | ss_cold (0.067 at tt) | model, by `signoff sim` on 202a806 | met |
+| Model thresholds (the project's) | ±1 uA | -12.29 uA (the -12 uA one) | ff_cold | model, by `signoff sim` on 202a806 | met |
+| Encoder bench around the model | 0 | 0 failures of 927 checks | one run | Icarus, by `signoff sim` on 13ebcc5 | met |
+| Encoder outputs unknown after reset | 0 | 0 bits | one run | Icarus, by `signoff sim` on 13ebcc5 | met |
+| Encoder route violations, OpenROAD flow | 0 | 0 | one run | flow, by `signoff sim` on 13ebcc5 | met |
+| Encoder slack, slow and fast, 5% derate | 0 ns | 0.143 and 0.140 ns | one run | flow, by `signoff sim` on 13ebcc5 | met |
 
 The step residues are the first conversion's error after a step, referred to the input,
 the worst of the up and down steps; the input's time constant at ss_hot (runs/input_tau,
@@ -144,11 +149,13 @@ ramp's log from RAMP_LOG and fails when the log holds no code line.
 | spice/ | comparison_cell and quantizer, hand-written SPICE |
 | layout/ | comparison_cell.tcl, the Magic script of the drawn cell, and rules.py, the project's own measure of two kit rules |
 | rtl/ | The encoder in SystemVerilog; scripts/synth_encoder.tcl maps it with Yosys |
-| benches/ | One ngspice deck a bench; benches/measure/ holds the measurements they include |
+| model/ | The real-number SystemVerilog model of the quantizer, with the encoder inside |
+| flow/ | The encoder's run through the kit's stock OpenROAD flow, its constraints and its measure |
+| benches/ | One ngspice deck a bench, the model bench (model.tcl) and the encoder's benches in Icarus; benches/measure/ holds the measurements the decks include |
 | signoff/ | citmora.toml, comparison_cell.toml (the drawn cell, kind analog), the locked limits, and the pending list |
 | tests/ | Tests of the measurements on synthetic signals, the rules script on small drawn layouts, the headroom bench's device search, the encoder's transistor-level smoke deck, and the planted faults (tests/faults) |
-| runs/ | Recorded runs: the gate switch's Vt against L at ss_cold, the input time constant at ss_hot, the short benches at the crossings, the mismatch budget by cell group, and the CMFB margin with the drawn cell's wiring |
-| doc/ | The design review table and the design failure notes |
+| runs/ | Recorded runs: the gate switch's Vt against L at ss_cold, the input time constant at ss_hot, the short benches at the crossings, the mismatch budget by cell group, the CMFB margin with the drawn cell's wiring, the threshold search's speed, the model's transfer curve, the noise estimate and the power by block |
+| doc/ | The datasheet, the design review table and the design failure notes |
 
 The six analog schematics were first typed out by a short script from a SPICE listing of
 the first cut. That script is not kept, and the schematics have been edited as schematics
@@ -160,9 +167,8 @@ EXTBlock pass and picture are Python, because Tcl cannot read a GDS without Magi
 KLayout's Python ($PYTHON_EXE, which .ci/run checks) reads it and has exact polygon and
 edge-pair operations.
 
-## Not built yet
+## Open items
 
-The real-number model, the encoder's self-checking bench, its reset test in Icarus, its
-run through the kit's OpenROAD flow, and the two planted faults that come with them (one
-that moves a figure of the model, one in the encoder) are not built yet. Each stands in
-signoff/pending.
+Every part of the specification is built. The clamp loop's phase margin, a row of our
+own, is the one item left in signoff/pending (36.5 degrees at ss_cold against 45), with
+its attempts in doc/failures.md.

@@ -81,8 +81,15 @@ the drawn cell's wiring. These are what the layout costs. The drawn comparator a
 decides about 0.2 uA above its DC balance at the slow corners (-11.53 against -11.75 uA at
 ss_cold), which the schematic comparators do not, and which the model does not carry.
 
-The logic rows (encoder bench, reset test and the OpenROAD flow) are given in the
-README's results table.
+The encoder is checked around the model and through the kit's flow (`signoff sim` on
+commit 13ebcc5, 2026-12-24):
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| Encoder bench around the model (ramp, random levels, every single bubble, reset) | 0 failures | 0 of 927 checks | Icarus |
+| Outputs unknown at a clock edge after reset | 0 bits | 0 | Icarus |
+| Detailed-route violations | 0 | 0 | OpenROAD flow |
+| Worst setup or hold slack, slow and fast Liberty corners, 5% derate | 0 ns | 0.143 and 0.140 ns | OpenROAD flow |
 
 ## Model
 
