@@ -78,6 +78,7 @@ test-own: build test-rules
 	tclsh tests/run_logic_tests.tcl
 	tclsh tests/run_flow_tests.tcl
 	tclsh scripts/linearity.tcl --selftest
+	tclsh scripts/datasheet_tables.tcl --selftest
 
 # layout/rules.py, the project's own measure of LU.b and the wide-line spacing
 .PHONY: test-rules
@@ -140,6 +141,12 @@ $(RUNDIR)/crossings/%.txt: runs/crossings/crossings.toml
 		$(RUNDIR)/crossings/$*.log); \
 	if [ -n "$$rows" ]; then echo "$$1 $$2: $$rows"; \
 	else echo "$$1 $$2: no figure, $$(tail -n 1 $(RUNDIR)/crossings/$*.log)"; fi > $@
+
+# DATASHEET PLOTS, made on request from the tables in runs/datasheet, which
+# scripts/datasheet_tables.tcl takes from a finished signoff run
+.PHONY: plots
+plots:
+	$(PYTHON_EXE) scripts/plots.py
 
 # LINEARITY, recorded outside CI: the model's transfer curve at every corner, with
 # parameters from the model bench

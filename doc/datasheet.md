@@ -91,6 +91,22 @@ commit 13ebcc5, 2026-12-24):
 | Detailed-route violations | 0 | 0 | OpenROAD flow |
 | Worst setup or hold slack, slow and fast Liberty corners, 5% derate | 0 ns | 0.143 and 0.140 ns | OpenROAD flow |
 
+## Curves
+
+The plots are made by scripts/plots.py (`make plots`) from the tables in runs/datasheet/,
+which scripts/datasheet_tables.tcl took from the run folders of the 4f5fa4a CI run. The
+CMFB curves come from signoff's deck of that run, rerun by hand with the loop gain
+written out.
+
+| Plot | Shows |
+|---|---|
+| doc/plots/ramp.png | Code against input on the ramp at tt, up and back down |
+| doc/plots/thresholds.png | The four thresholds of the 30 mismatch samples at tt and ss_cold |
+| doc/plots/hold_error.png | Held-current error against input at the four corners |
+| doc/plots/cmfb_loop.png | CMFB loop gain and phase at ss_cold, track and hold |
+| doc/plots/step_residue.png | Residue of the first conversion against step size, up and down |
+| doc/comparison_cell.png | The drawn comparison cell |
+
 ## Model
 
 model/citmora_quantizer.sv is a real-number SystemVerilog model for the modulator's
