@@ -1,10 +1,5 @@
-# Tests of flow/run_flow.tcl's reading of its reports, without OpenROAD: each case
-# in tests/cases/flow/ writes small reports, runs the script's --parse mode on them
-# (or its flow mode, for checks that fail before any tool runs) and checks what it prints.
-#
-#   tclsh tests/run_flow_tests.tcl [CASE ...]
-
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] case_runner.tcl]
 set cases_dir [file join $root tests cases flow]
 set work [file join $root build tests flow]
 set script [file join $root flow run_flow.tcl]
@@ -103,11 +98,9 @@ proc run_case {case} {
     puts $handle $output
     close $handle
 
-    if {$must_fail && $status == 0} {
-        return "exit status 0, expected a failure"
-    }
-    if {!$must_fail && $status != 0} {
-        return "exit status $status: [lindex [split $output \n] end]"
+    set reason [status_reason $must_fail $status $output]
+    if {$reason ne ""} {
+        return $reason
     }
     if {$must_fail} {
         foreach figure $figure_names {
@@ -119,53 +112,9 @@ proc run_case {case} {
             return "a failure printed more than one line"
         }
     }
-    foreach expectation $expectations {
-        lassign $expectation kind figure value tolerance
-        switch -- $kind {
-            value {
-                set printed [regexp -all -inline -line "^$figure = (\\S+)\$" $output]
-                if {[llength $printed] != 2} {
-                    return "$figure printed [expr {[llength $printed] / 2}] times, expected once"
-                }
-                set got [lindex $printed 1]
-                if {![string is double -strict $got] || abs($got - $value) > $tolerance} {
-                    return "$figure = $got, expected $value +- $tolerance"
-                }
-            }
-            text {
-                if {[string first $figure $output] < 0} {
-                    return "no line contains \"$figure\""
-                }
-            }
-        }
-    }
-    return {}
+    return [figures_reason $expectations $output]
 }
 
 # MAIN
 file mkdir $work
-if {[llength $argv]} {
-    set cases [lmap name $argv {file join $cases_dir $name.txt}]
-} else {
-    set cases [lsort [glob -nocomplain -directory $cases_dir *.txt]]
-}
-set passed 0
-set failed 0
-foreach case $cases {
-    set name [file rootname [file tail $case]]
-    if {![file exists $case]} {
-        set reason "no case $case"
-    } else {
-        set reason [run_case $case]
-    }
-    if {$reason eq ""} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $reason"
-    }
-    flush stdout
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0 || $passed == 0}]
+run_cases $cases_dir txt $argv

@@ -1,4 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] case_runner.tcl]
 set cases_dir [file join $root tests cases headroom]
 set work [file join $root build tests headroom]
 set script [file join $root benches headroom.tcl]
@@ -65,11 +66,9 @@ proc run_case {case} {
     puts $handle $output
     close $handle
 
-    if {$must_fail && $status == 0} {
-        return "exit status 0, expected a failure"
-    }
-    if {!$must_fail && $status != 0} {
-        return "exit status $status: [lindex [split $output \n] end]"
+    set reason [status_reason $must_fail $status $output]
+    if {$reason ne ""} {
+        return $reason
     }
     if {$must_fail && [regexp -line {^margin_mv\s*=} $output]} {
         return "margin_mv printed by a run that failed"
@@ -96,28 +95,4 @@ proc run_case {case} {
 # MAIN
 set ::env(PDK) ihp-sg13g2
 file mkdir $work
-if {[llength $argv]} {
-    set cases [lmap name $argv {file join $cases_dir $name.spice}]
-} else {
-    set cases [lsort [glob -nocomplain -directory $cases_dir *.spice]]
-}
-set passed 0
-set failed 0
-foreach case $cases {
-    set name [file rootname [file tail $case]]
-    if {![file exists $case]} {
-        set reason "no case $case"
-    } else {
-        set reason [run_case $case]
-    }
-    if {$reason eq ""} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $reason"
-    }
-    flush stdout
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0 || $passed == 0}]
+run_cases $cases_dir spice $argv

@@ -1,4 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] case_runner.tcl]
 set cases_dir [file join $root tests cases rules]
 set work [file join $root build tests rules]
 set script [file join $root layout rules.py]
@@ -129,64 +130,13 @@ proc run_case {case} {
     set handle [open [file join $work $name.log] w]
     puts $handle $output
     close $handle
-    if {$must_fail && $status == 0} {
-        return "exit status 0, expected a failure"
+    set reason [status_reason $must_fail $status $output]
+    if {$reason ne ""} {
+        return $reason
     }
-    if {!$must_fail && $status != 0} {
-        return "exit status $status: [lindex [split $output \n] end]"
-    }
-    foreach expectation $expectations {
-        lassign $expectation kind figure value tolerance
-        set printed [regexp -all -inline -line "^[regsub -all {\W} $figure {\\&}] = (\\S+)\$" $output]
-        switch -- $kind {
-            value {
-                if {[llength $printed] != 2} {
-                    return "$figure printed [expr {[llength $printed] / 2}] times, expected once"
-                }
-                set got [lindex $printed 1]
-                if {![string is double -strict $got] || abs($got - $value) > $tolerance} {
-                    return "$figure = $got, expected $value +- $tolerance"
-                }
-            }
-            absent {
-                if {[llength $printed]} {
-                    return "$figure = [lindex $printed 1] printed, expected none"
-                }
-            }
-            text {
-                if {[string first $figure $output] < 0} {
-                    return "no line contains \"$figure\""
-                }
-            }
-        }
-    }
-    return {}
+    return [figures_reason $expectations $output]
 }
 
 # MAIN
 file mkdir $work
-if {[llength $argv]} {
-    set cases [lmap name $argv {file join $cases_dir $name.txt}]
-} else {
-    set cases [lsort [glob -nocomplain -directory $cases_dir *.txt]]
-}
-set passed 0
-set failed 0
-foreach case $cases {
-    set name [file rootname [file tail $case]]
-    if {![file exists $case]} {
-        set reason "no case $case"
-    } else {
-        set reason [run_case $case]
-    }
-    if {$reason eq ""} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $reason"
-    }
-    flush stdout
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0 || $passed == 0}]
+run_cases $cases_dir txt $argv
