@@ -85,8 +85,15 @@ test-own: build test-rules
 test-rules:
 	tclsh tests/run_rules_tests.tcl
 
+# The configurations run side by side, so that one's faults and tail share the cores
+# with the other's rows. Each one's output is printed when both have ended.
 signoff: build
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

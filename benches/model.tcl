@@ -70,7 +70,7 @@ if {[catch {
 # The -4 uA comparator's balance in held terms, and trials either side of it.
 set balance [expr {[lindex $dc 1] - [hold_error_at $hold [lindex $dc 1]]}]
 set levels {}
-foreach overdrive {0.03 0.1 0.3 1 3} {
+foreach overdrive {0.03 0.3 3} {
     lappend levels [format %.4f [expr {$balance - $overdrive}]] [format %.4f [expr {$balance + $overdrive}]]
 }
 set log [simulate delay [list .control "set delay_levels = ( $levels )" .endc] {benches/model_delay.sp}]

@@ -29,7 +29,7 @@ end
 * HELD-CURRENT ERROR
 * The copy current 0.1 ns before phi1 falls, and its mean around the latches' release.
 save @n.xq.xcopy1.xcp.nsg13_lv_nmos[ids] @n.xq.xcopy1.xcn.nsg13_lv_nmos[ids]
-foreach level -16 -12 -8 -4 0 4 8 12 16
+foreach level -16 -8 0 8 16
   alter vlevel dc = $level
   tran 20p $tper
   let dcopy = @n.xq.xcopy1.xcp.nsg13_lv_nmos[ids] - @n.xq.xcopy1.xcn.nsg13_lv_nmos[ids]

@@ -114,8 +114,8 @@ simulations. Its input iin is a real in uA, and t and code are plain logic, so t
 project's encoder and a modulator's own logic connect to it directly. It reads a
 parameter file (PARAMS) that the model bench writes at each corner:
 - the four thresholds, from a DC sweep of the quantizer in track with the latches reset;
-- the held-current error against input, from one conversion at each of nine levels;
-- the decision delay against overdrive, from one comparator at five overdrives;
+- the held-current error against input, from one conversion at each of five levels;
+- the decision delay against overdrive, from one comparator at three overdrives;
 - the fraction of a full-scale step left at the end of one track phase.
 
 At phi1's fall the model holds iin plus the held-current error plus the previous value's
