@@ -68,12 +68,12 @@ rows "on the schematic". "Schematic" is a bench that opens schematic cells only.
 | Farthest N+ from a substrate tie (LU.b) | 20 um | 16.42 um | drawn cell | layout | met |
 | Wide-line spacing, least margin over the rule | 0 um | 1.0 um | drawn cell | layout | met |
 | DRC, LVS, extraction of the comparison cell | clean | clean, 4945 um2 | drawn cell | layout | met |
-| Model against transistor thresholds | 0.5 uA | 0.242 uA | ss_cold (0.067 at tt) | model, by `signoff sim` on 202a806 | met |
-| Model thresholds (the project's) | ±1 uA | -12.29 uA (the -12 uA one) | ff_cold | model, by `signoff sim` on 202a806 | met |
-| Encoder bench around the model | 0 | 0 failures of 927 checks | one run | Icarus, by `signoff sim` on 13ebcc5 | met |
-| Encoder outputs unknown after reset | 0 | 0 bits | one run | Icarus, by `signoff sim` on 13ebcc5 | met |
-| Encoder route violations, OpenROAD flow | 0 | 0 | one run | flow, by `signoff sim` on 13ebcc5 | met |
-| Encoder slack, slow and fast, 5% derate | 0 ns | 0.143 and 0.140 ns | one run | flow, by `signoff sim` on 13ebcc5 | met |
+| Model against transistor thresholds | 0.5 uA | 0.242 uA | ss_cold (0.067 at tt) | model, CI run of 966d58e | met |
+| Model thresholds (the project's) | ±1 uA | -12.29 uA (the -12 uA one) | ff_cold | model, CI run of 966d58e | met |
+| Encoder bench around the model | 0 | 0 failures of 927 checks | one run | Icarus, CI run of 966d58e | met |
+| Encoder outputs unknown after reset | 0 | 0 bits | one run | Icarus, CI run of 966d58e | met |
+| Encoder route violations, OpenROAD flow | 0 | 0 | one run | flow, CI run of 966d58e | met |
+| Encoder slack, slow and fast, 5% derate | 0 ns | 0.143 and 0.140 ns | one run | flow, CI run of 966d58e | met |
 
 The step residues are the first conversion's error after a step, referred to the input,
 the worst of the up and down steps; the input's time constant at ss_hot (runs/input_tau,
@@ -101,21 +101,24 @@ threshold. The worst is the comparators' 0.48 uA at the -12 uA threshold at tt. 
 samples a group the root-sum-square (0.36 to 0.65 uA) is a rough figure beside the full
 run's 30 samples (0.45 to 0.57 uA).
 
-The run took 25 min 16 s on 8 cores, of which signoff/citmora.toml's rows took 1,322 s and
-signoff/comparison_cell.toml's 140 s; two logic helpers' short runs shared the machine
-near its end. Summed over the run folders, the benches took these wall times (an upper
-bound on their CPU time, with about eight runs at once):
+The model, encoder and flow rows are from the clean-clone CI run of 966d58e
+(2026-12-24), which also gave every circuit row above the same figure. That run took
+28 min 39 s on 8 cores with the two configurations side by side: signoff/citmora.toml's
+rows took 1,449 s and its three faults 220 s, signoff/comparison_cell.toml's rows 312 s.
+Summed over its run folders, the benches took these wall times (an upper bound on their
+CPU time, with eight or more runs at once):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| thresholds | 61 | 80 |
-| steps | 8 | 34 |
-| startup | 4 | 22 |
-| ramp | 1 | 11 |
-| step_residue | 4 | 11 |
+| thresholds | 61 | 71 |
+| steps | 8 | 52 |
+| startup | 4 | 20 |
+| ramp | 1 | 13 |
+| step_residue | 4 | 10 |
+| model | 4 | 8 |
 | hold | 4 | 6 |
-| power, headroom, cmfb, clamp | 14 | 3 |
-| comparison_cell: cell_steps, cell_hold, rules | 20 | 14 |
+| power, headroom, cmfb, clamp, flow, encoder, reset | 17 | 3 |
+| comparison_cell: cell_steps, cell_hold, rules | 20 | 33 |
 
 The threshold search reads each comparator's latch as a guide to place its trials, so it
 takes 13 to 22 trials where a bisection took 29, and every simulation uses ngspice's KLU
@@ -132,7 +135,7 @@ and the configuration prints SIGNOFF OPEN.
 | Command | What it does |
 |---|---|
 | `make` | Netlists the xschem cells, maps the encoder onto the kit's standard cells, draws the comparison cell, and runs the main job, the ramp at the typical corner, printing its code sequence; about 15 minutes on a clean clone (2026-12-24), most of it the ramp, which prints nothing until it ends |
-| `make test` | The project's own tests (tests/run_tests.tcl), then `signoff run` on every configuration in signoff/, then prints the ramp's code sequence from the log of that run; 25 min on 8 cores in the run above |
+| `make test` | The project's own tests (tests/run_tests.tcl), then `signoff run` on every configuration in signoff/, then prints the ramp's code sequence from the log of that run; 29 min on 8 cores in the run above |
 
 `make lock` copies the locked limits into signoff/ (they are never edited), and `make runs`
 renews the records under runs/, which are kept outside CI. `make crossings` runs the short

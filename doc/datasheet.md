@@ -67,8 +67,8 @@ model with parameters from its block benches at the same corner.
 | CMFB start-up after the supply ramp | 500 ns | 323.3 ns | 360.8 ns | ff_cold | quantizer, cell extracted |
 | Headroom at full-scale input | 0 mV | | 17.4 mV | ss_cold | quantizer, cell extracted |
 | Power, encoder included | 1.0 mW | 0.631 mW | 0.631 mW | tt | quantizer, cell extracted |
-| Model against transistor thresholds | 0.5 uA | 0.067 uA | 0.242 uA | ss_cold | model (signoff sim of 202a806) |
-| Model thresholds | ±1 uA of nominal | -12.09, -4.02, 4.03, 12.09 uA | -12.29 uA (-12 uA) | ff_cold | model (signoff sim of 202a806) |
+| Model against transistor thresholds | 0.5 uA | 0.067 uA | 0.242 uA | ss_cold | model (CI run of 966d58e) |
+| Model thresholds | ±1 uA of nominal | -12.09, -4.02, 4.03, 12.09 uA | -12.29 uA (-12 uA) | ff_cold | model (CI run of 966d58e) |
 | Step residue after a 32 uA step (stretch) | 1.5 uA | 3.87 uA | 5.03 uA | ss_hot | quantizer, cell extracted |
 | Clamp loop phase margin (pending) | 45 deg | 49.4 deg | 36.5 deg | ss_cold | schematic |
 | Substrate tie distance (LU.b) | 20 um | | 16.42 um | layout | extracted |
@@ -81,8 +81,8 @@ the drawn cell's wiring. These are what the layout costs. The drawn comparator a
 decides about 0.2 uA above its DC balance at the slow corners (-11.53 against -11.75 uA at
 ss_cold), which the schematic comparators do not, and which the model does not carry.
 
-The encoder is checked around the model and through the kit's flow (`signoff sim` on
-commit 13ebcc5, 2026-12-24):
+The encoder is checked around the model and through the kit's flow (the clean-clone CI
+run of 966d58e, 2026-12-24):
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -123,7 +123,8 @@ unsettled fraction. Each comparator decides at phi2's rise after its delay, and 
 later than phi2's fall is lost. OFFSET_M12 to OFFSET_P12 shift the thresholds, and
 SIGMA_UA with SEED draws random offsets for Monte Carlo, where 0.45 to 0.57 uA matches the
 transistors' sigma. The model's transfer curve at every corner (`make linearity`,
-runs/linearity/result.txt, 2026-12-24) gives code widths of 7.84 to 8.20 uA and
+runs/linearity/result.txt, 2026-12-24, with parameters from the model bench's earlier
+nine hold levels and five overdrives) gives code widths of 7.84 to 8.20 uA and
 transitions within 0.30 uA of nominal.
 
 ## Noise and power
