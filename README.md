@@ -29,11 +29,11 @@ in Magic and simulated extracted in every locked row.
 The datasheet for a modulator designer, with the model, the noise estimate and the
 power by block, is doc/datasheet.md.
 
-
-Every figure below is from one run: `.ci/run` on a clean clone of commit 4f5fa4a with an
+The circuit's figures below are from one run: `.ci/run` on a clean clone of commit 4f5fa4a with an
 empty HOME, 2026-12-24, which ended SIGNOFF OPEN for signoff/citmora.toml (only rows of
 signoff/pending failed) and SIGNOFF PASS for signoff/comparison_cell.toml; the figures are
-that run's spec/values.csv of each configuration. Corners are tt (1.2 V, 27 C), ss_hot
+that run's spec/values.csv of each configuration. The model, encoder and flow rows are
+from the later run of 966d58e given below. Corners are tt (1.2 V, 27 C), ss_hot
 (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C); the worst value over the
 corners a row is judged at is given.
 
