@@ -1,4 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches ngspice.tcl]
 
 # DRAWN CELL
 # Devices of comparison_cell by schematic name, kind, drain, gate and source. A net inside
@@ -257,28 +258,11 @@ close $handle
 
 # RUN
 set log_file [file join $dir headroom.log]
-cd $dir
-set status 0
-if {[catch {exec ngspice -b $deck >& $log_file} message options]} {
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        fail "ngspice did not start: $message"
-    }
-    set status [lindex $code 2]
+if {[catch {ngspice_run $dir $deck $log_file} log]} {
+    fail $log
 }
-set handle [open $log_file r]
-set log [read $handle]
-close $handle
 
 # RESULT
-foreach line [split $log \n] {
-    if {[regexp {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small|Could not find include file|interrupted due to error|Circuit not parsed|Unknown model type} $line]} {
-        fail "ngspice failed ([string trim $line]), see $log_file"
-    }
-}
-if {$status != 0} {
-    fail "ngspice exited with status $status, see $log_file"
-}
 if {[string first "a margin could not be read" $log] >= 0} {
     fail "a margin could not be read, see $log_file"
 }

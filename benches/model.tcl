@@ -1,6 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches model_procs.tcl]
 source [file join $root benches icarus.tcl]
+source [file join $root benches ngspice.tcl]
 
 proc fail {message} {
     puts "model: $message"
@@ -31,29 +32,8 @@ proc simulate {name lines includes} {
     puts $handle ".end"
     close $handle
 
-    set log_file [file join $dir $name.log]
-    set here [pwd]
-    cd $dir
-    set status 0
-    if {[catch {exec ngspice -b $deck >& $log_file} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            cd $here
-            fail "ngspice did not start: $message"
-        }
-        set status [lindex $code 2]
-    }
-    cd $here
-    set handle [open $log_file r]
-    set log [read $handle]
-    close $handle
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small|Could not find include file|interrupted due to error|Circuit not parsed|Unknown model type} $line]} {
-            fail "$name: ngspice failed ([string trim $line]), see $log_file"
-        }
-    }
-    if {$status != 0} {
-        fail "$name: ngspice exited with status $status, see $log_file"
+    if {[catch {ngspice_run $dir $deck [file join $dir $name.log]} log]} {
+        fail "$name: $log"
     }
     return $log
 }
