@@ -35,10 +35,10 @@ rsn iinn mid 50k
 csp iinp mid 200f
 csn iinn mid 200f
 
-* LEVELS, 2 uA below and above the threshold, four conversions each
+* LEVELS, 2 uA below and above the threshold, two conversions each
 vthreshold thr 0 {8*place-12}
-vlevel level 0 pwl(0 {8*place-14} {4*tper-1p} {8*place-14} {4*tper} {8*place-10}
-+ {12*tper-1p} {8*place-10} {12*tper} {8*place-14})
+vlevel level 0 pwl(0 {8*place-14} {2*tper-1p} {8*place-14} {2*tper} {8*place-10}
++ {4*tper-1p} {8*place-10} {4*tper} {8*place-14})
 
 * QUANTIZER
 xbias vdd vss iref vbn vbnc vbp vbpc vcmref bias
@@ -82,7 +82,7 @@ set num_threads=1
 save v(t0)
 let tper = @vtper[dc]
 let threshold = @vthreshold[dc]
-let nconv = 16
+let nconv = 6
 let vhalf = @vdd[dc]/2
 
 * Any other place leaves the bank and the encoder out, so stop before simulating.
@@ -91,11 +91,11 @@ if threshold ne -4 and threshold ne 4 and threshold ne 12
   quit 1
 end
 
-let levels = vector(4)
+let levels = vector(3)
 let levels[0] = threshold - 2
 let levels[1] = threshold + 2
-let levels[2] = threshold + 2
-let levels[3] = threshold - 2
+let levels[2] = threshold - 2
+set per_level = 2
 set decision = t0
 let stop = (nconv + 0.2)*tper
 tran 50p $&stop

@@ -23,6 +23,7 @@ let tper = 10n
 let nconv = 20
 let vhalf = 0.6
 let levels = vector(5)
+set per_level = 4
 let levels[0] = -14
 let levels[1] = -8
 let levels[2] = 0

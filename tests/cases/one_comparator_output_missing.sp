@@ -15,6 +15,7 @@ let nconv = 16
 let vhalf = 0.6
 let threshold = 4
 let levels = vector(4)
+set per_level = 4
 let levels[0] = 2
 let levels[1] = 6
 let levels[2] = 6
