@@ -7,14 +7,18 @@
 
 vlevel level 0 dc 0
 
+* Every trial's operating point ends in gmin stepping, so the plain Newton try,
+* which never converges here, is skipped.
+.option noopiter
+
 .control
 set num_threads=1
-save v(t3) v(t2) v(t1) v(t0) v(g3) v(g2) v(g1) v(g0) v(xq.gp)
+save v(t3) v(t2) v(t1) v(t0) v(g3) v(g2) v(g1) v(g0) v(xq.vbn)
 let tperv = @vtper[dc] - @vtshift[dc]
 set tper = "$&tperv"
 let vhalfv = @vdd[dc]/2
 set vhalf = "$&vhalfv"
-set drawnode = "xq.gp"
+set drawnode = "xq.vbn"
 .endc
 .include benches/measure/threshold_search.inc
 .control

@@ -17,14 +17,21 @@
 * close the bracket. A threshold left open after 14 trials fails the search.
 *
 * The input is changed with alter and never with reset, so every trial of a run
-* keeps one mismatch draw. The DC voltage of drawnode is compared between the
-* first trial and a repeat of it at the end to show that.
+* keeps one mismatch draw. To show that, drawnode is a node that the input does
+* not move (a bias line), and its DC voltage in every trial is compared with the
+* first trial's.
+*
+* Each trial's transient ends 50 ps after the read. Its steps are at most 50 ps,
+* since the guide only places trials and the decisions at the read set the answer.
 .control
-set tm = "$tper"
+let tmv = $tper - 0.25n
+set tm = "$&tmv"
 let tmv = $tper - 0.3n
 set tread = "$&tmv"
 set search_ok = 1
 let trials = 0
+let first_draw = 0
+let draw_shift = 0
 set k = 0
 foreach nominal -12 -4 4 12
   let lo = $nominal - 3.2
@@ -43,15 +50,15 @@ foreach nominal -12 -4 4 12
     end
     set xs = "$&x"
     alter vlevel dc = $xs
-    tran 20p $tm
+    tran 50p $tm
     let ntr = ntr + 1
     let trials = trials + 1
-    if $k eq 0
-      if $?first_level eq 0
-        set first_level = "$xs"
-        let first_draw = v($drawnode)[0]
-        set first_draw = "$&first_draw"
-      end
+    let draw = v($drawnode)[0]
+    if trials eq 1
+      let first_draw = draw
+    end
+    if abs(draw - first_draw) gt draw_shift
+      let draw_shift = abs(draw - first_draw)
     end
     let bit = -1
     meas tran bit find v(t$k) at=$tread
@@ -163,15 +170,13 @@ foreach nominal -12 -4 4 12
   set k = "$&kv"
 end
 
-* same draw in the last trial as in the first
+* same draw in every trial
 if $search_ok eq 1
-  alter vlevel dc = $first_level
-  tran 20p $tm
-  let draw_shift = abs(v($drawnode)[0] - $first_draw)
   if draw_shift gt 1u
     set search_ok = 0
     echo "threshold search: the DC point moved by $&draw_shift V between trials"
+  else
+    echo "threshold search: $&trials trials, drawnode within $&draw_shift V"
   end
-  echo "threshold search: $&trials trials"
 end
 .endc

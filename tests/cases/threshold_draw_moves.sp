@@ -25,7 +25,7 @@ bg3 g3 0 v = 1.1*tanh(0.05*(12.7 - v(level))*exp(time/0.5n))
 
 * MISMATCH NODE, a new draw every trial
 * The random source starts every transient after the first at a new value, so the
-* repeat of the first trial does not see the first trial's draw.
+* second trial does not see the first trial's draw.
 vdraw draw 0 dc 0 trrandom(2 1n 0 10m)
 rdraw draw 0 1k
 
