@@ -94,9 +94,9 @@ that covers it. Rows of the configuration are run by ``signoff run signoff/citmo
        kit's mismatch parameters, so one sample tested many circuits and the sigma rows
        read low.
      - high
-     - Trials change the input with alter and never reset. The search repeats its first
-       trial at the end and refuses to print thresholds if the DC voltage of the memory
-       gate moved by more than 1 uV.
+     - Trials change the input with alter and never reset. The search reads a bias line
+       that the input does not move (vbn) at every trial's DC point and refuses to print
+       thresholds if it moved by more than 1 uV from the first trial's.
      - ``thresholds`` bench; measurement tests under tests/cases
    * - 11
      - A late comparator decision near a threshold, with unequal path delays through
@@ -118,8 +118,9 @@ that covers it. Rows of the configuration are run by ``signoff run signoff/citmo
    * - 13
      - The decision bench only stepped upward, so falling decisions were never tested.
      - medium
-     - The steps bench runs the eight levels up and then back down, four conversions each,
-       and counts every conversion in both directions.
+     - The steps bench runs the eight levels up and then back down, two conversions each
+       (the first after the step and one settled), and counts every conversion in both
+       directions.
      - ``decisions`` and ``steps_codes`` rows at every corner
    * - 14
      - In simulation, a bank fixed at k·J while the copies' common mode followed the memory
