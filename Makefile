@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 ENCODER := build/encoder/encoder.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tools lock ramp test test-own signoff runs clean
+.PHONY: all build tools lock ramp test test-own signoff runs clean cpu
 
 all: build ramp
 
@@ -79,6 +79,7 @@ test-own: build test-rules
 	tclsh tests/run_flow_tests.tcl
 	tclsh scripts/linearity.tcl --selftest
 	tclsh scripts/datasheet_tables.tcl --selftest
+	tclsh scripts/run_times.tcl --selftest
 
 # layout/rules.py, the project's own measure of LU.b and the wide-line spacing
 .PHONY: test-rules
@@ -97,6 +98,10 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# Wall time of every run folder of the last sign-off, summed by bench
+cpu:
+	tclsh scripts/run_times.tcl
 
 # RUNS, recorded outside CI
 RUNDIR := build/runs
