@@ -42,11 +42,16 @@ let tperv = @vtper[dc]
 set tper = "$&tperv"
 let readyv = 0.99*@vtramp[dc]
 set t_ready = "$&readyv"
-let stop = 1u
-set nperiods = 79
-tran 50p $&stop
-let sensed = v(xq.xcell.vcms)
-let reference = v(xq.vcmref)
+
+set t_end = 1u
+set tstep = 50p
+set sensed_node = "xq.xcell.vcms"
+set reference_node = "xq.vcmref"
+
+* The common mode's tail decays with about 110 ns at tt, so 16 periods in band
+* leave it in band.
+set held_periods = 16
 .endc
+.include benches/measure/settle_run.inc
 .include benches/measure/settle_time.inc
 .end
