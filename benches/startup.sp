@@ -44,13 +44,14 @@ let readyv = 0.99*@vtramp[dc]
 set t_ready = "$&readyv"
 
 set t_end = 1u
-set tstep = 50p
 set sensed_node = "xq.xcell.vcms"
 set reference_node = "xq.vcmref"
 
-* The common mode's tail decays with about 110 ns at tt, so 16 periods in band
-* leave it in band.
-set held_periods = 16
+* Steps of up to 100 ps and 8 periods in band give the same figure as 50 ps steps
+* over the whole 1 us at tt and ff_cold. In that run the common mode's tail decayed
+* steadily with about 110 ns, from 9.3 mV on entering the band to under 1 mV.
+set tstep = 100p
+set held_periods = 8
 .endc
 .include benches/measure/settle_run.inc
 .include benches/measure/settle_time.inc
