@@ -29,11 +29,10 @@ in Magic and simulated extracted in every locked row.
 The datasheet for a modulator designer, with the model, the noise estimate and the
 power by block, is doc/datasheet.md.
 
-The circuit's figures below are from one run: `.ci/run` on a clean clone of commit 4f5fa4a with an
-empty HOME, 2026-12-24, which ended SIGNOFF OPEN for signoff/citmora.toml (only rows of
+The figures below are from one run: `.ci/run` on a clean clone of commit ea8572d with an
+empty HOME, 2026-12-25, which ended SIGNOFF OPEN for signoff/citmora.toml (only rows of
 signoff/pending failed) and SIGNOFF PASS for signoff/comparison_cell.toml; the figures are
-that run's spec/values.csv of each configuration. The model, encoder and flow rows are
-from the later run of 966d58e given below. Corners are tt (1.2 V, 27 C), ss_hot
+that run's spec/values.csv of each configuration. Corners are tt (1.2 V, 27 C), ss_hot
 (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C); the worst value over the
 corners a row is judged at is given.
 
@@ -50,10 +49,10 @@ rows "on the schematic". "Schematic" is a bench that opens schematic cells only.
 | Steps, wrong comparator decisions at 80 MS/s | 0 | 0 | all four corners | quantizer, cell extracted | met |
 | Steps at 120 MS/s (stretch) | 0 | 8 codes | every corner | quantizer, cell extracted | missed |
 | Threshold at -12, -4, +4, +12 uA | ±1 uA | -12.02, -4.02, 4.02, 12.08 uA | tt | quantizer, cell extracted | met |
-| Threshold sigma, -12 uA | 0.6666 uA | 0.471 uA | tt (0.450 at ss_cold), 30 samples | quantizer, cell extracted | met |
-| Threshold sigma, -4 uA | 0.6666 uA | 0.448 uA | tt (0.447 at ss_cold), 30 samples | quantizer, cell extracted | met |
-| Threshold sigma, +4 uA | 0.6666 uA | 0.565 uA | tt (0.559 at ss_cold), 30 samples | quantizer, cell extracted | met |
-| Threshold sigma, +12 uA | 0.6666 uA | 0.510 uA | tt (0.502 at ss_cold), 30 samples | quantizer, cell extracted | met |
+| Threshold sigma, -12 uA | 0.6666 uA | 0.473 uA | tt (0.450 at ss_cold), 30 samples | quantizer, cell extracted | met |
+| Threshold sigma, -4 uA | 0.6666 uA | 0.447 uA | tt (0.444 at ss_cold), 30 samples | quantizer, cell extracted | met |
+| Threshold sigma, +4 uA | 0.6666 uA | 0.567 uA | ss_cold (0.566 at tt), 30 samples | quantizer, cell extracted | met |
+| Threshold sigma, +12 uA | 0.6666 uA | 0.516 uA | tt (0.506 at ss_cold), 30 samples | quantizer, cell extracted | met |
 | Held-current error | 0.3 uA | 0.184 uA | ss_cold | quantizer, cell extracted (a schematic copy is read) | met |
 | Held-current error of the drawn copy | 0.3 uA | 0.189 uA | ss_cold | extracted (cell_hold) | met |
 | Held-current error (stretch) | 0.15 uA | 0.184 uA | ss_cold | quantizer, cell extracted | missed |
@@ -68,12 +67,12 @@ rows "on the schematic". "Schematic" is a bench that opens schematic cells only.
 | Farthest N+ from a substrate tie (LU.b) | 20 um | 16.42 um | drawn cell | layout | met |
 | Wide-line spacing, least margin over the rule | 0 um | 1.0 um | drawn cell | layout | met |
 | DRC, LVS, extraction of the comparison cell | clean | clean, 4945 um2 | drawn cell | layout | met |
-| Model against transistor thresholds | 0.5 uA | 0.242 uA | ss_cold (0.067 at tt) | model, CI run of 966d58e | met |
-| Model thresholds (the project's) | ±1 uA | -12.29 uA (the -12 uA one) | ff_cold | model, CI run of 966d58e | met |
-| Encoder bench around the model | 0 | 0 failures of 927 checks | one run | Icarus, CI run of 966d58e | met |
-| Encoder outputs unknown after reset | 0 | 0 bits | one run | Icarus, CI run of 966d58e | met |
-| Encoder route violations, OpenROAD flow | 0 | 0 | one run | flow, CI run of 966d58e | met |
-| Encoder slack, slow and fast, 5% derate | 0 ns | 0.143 and 0.140 ns | one run | flow, CI run of 966d58e | met |
+| Model against transistor thresholds | 0.5 uA | 0.241 uA | ss_cold (0.067 at tt) | model | met |
+| Model thresholds (the project's) | ±1 uA | -12.29 uA (the -12 uA one) | ff_cold | model | met |
+| Encoder bench around the model | 0 | 0 failures of 927 checks | one run | Icarus | met |
+| Encoder outputs unknown after reset | 0 | 0 bits | one run | Icarus | met |
+| Encoder route violations, OpenROAD flow | 0 | 0 | one run | flow | met |
+| Encoder slack, slow and fast, 5% derate | 0 ns | 0.143 and 0.140 ns | one run | flow | met |
 
 The step residues are the first conversion's error after a step, referred to the input,
 the worst of the up and down steps; the input's time constant at ss_hot (runs/input_tau,
@@ -101,29 +100,50 @@ threshold. The worst is the comparators' 0.48 uA at the -12 uA threshold at tt. 
 samples a group the root-sum-square (0.36 to 0.65 uA) is a rough figure beside the full
 run's 30 samples (0.45 to 0.57 uA).
 
-The model, encoder and flow rows are from the clean-clone CI run of 966d58e
-(2026-12-24), which also gave every circuit row above the same figure. That run took
-28 min 39 s on 8 cores with the two configurations side by side: signoff/citmora.toml's
-rows took 1,449 s and its three faults 220 s, signoff/comparison_cell.toml's rows 312 s.
-Summed over its run folders, the benches took these wall times (an upper bound on their
-CPU time, with eight or more runs at once):
+### CPU time of CI
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| thresholds | 61 | 71 |
-| steps | 8 | 52 |
-| startup | 4 | 20 |
-| ramp | 1 | 13 |
-| step_residue | 4 | 10 |
-| model | 4 | 8 |
-| hold | 4 | 6 |
-| power, headroom, cmfb, clamp, flow, encoder, reset | 17 | 3 |
-| comparison_cell: cell_steps, cell_hold, rules | 20 | 33 |
+The whole `.ci/run` (build, the project's own tests and both sign-off configurations,
+measured as user plus system time of all its children by `/usr/bin/time -v`) took
+8,776 CPU-seconds in the run above, 25 min 36 s on 8 cores. The same measure on a clean
+clone of fe61bb6, the commit before the benches were shortened, gave 11,679 CPU-seconds
+in 32 min 7 s; that run shared the machine with a few hand simulations, so its figure
+reads somewhat high. Its CPU time over two cores is about 73 minutes.
+
+The run folders' wall times, summed by bench (`make cpu`), show where the time goes. They
+overstate CPU time, since the two configurations run side by side with up to sixteen
+simulations on eight cores.
+
+| Bench | Runs | fe61bb6, s | ea8572d, s |
+|---|---|---|---|
+| thresholds | 61 | 4,323 | 3,310 |
+| steps | 8 | 3,618 | 2,606 |
+| cell_steps | 12 | 2,039 | 1,273 |
+| ramp | 1 | 894 | 1,005 |
+| step_residue | 4 | 679 | 692 |
+| startup | 4 | 1,421 | 648 |
+| model | 4 | 549 | 409 |
+| hold | 4 | 351 | 401 |
+| fault threshold_source_short | 8 | 479 | 392 |
+| cell_hold | 4 | 189 | 304 |
+| power, flow, headroom, clamp, cmfb, encoder, reset, rules, layout, other faults | 71 | 295 | 280 |
+| all | | 14,837 | 11,320 |
+
+What was changed, each giving the same figures as before within their resolution:
+- The steps and cell_steps benches hold each level for two conversions, the first after
+  the step and one settled, instead of four.
+- Each trial of the threshold search ends 50 ps after its read with steps of at most
+  50 ps and a time-step tolerance of 10. Its operating point skips the plain Newton try,
+  which never converged, and starts gmin stepping with a factor of 4. The mismatch draw
+  is shown by a bias line (vbn) at every trial instead of a repeated trial. Every one of
+  the 61 runs gives thresholds within 0.045 uA of fe61bb6's, inside the search's 0.05 uA
+  bracket, and the sigmas move by 0.008 uA at most.
+- The start-up transient ends once the common mode has stayed within 10 mV for 8
+  periods, with steps of up to 100 ps, instead of running 1 us.
 
 The threshold search reads each comparator's latch as a guide to place its trials, so it
-takes 13 to 22 trials where a bisection took 29, and every simulation uses ngspice's KLU
-solver, about a third faster than its default here. Both changes leave the thresholds as
-they were within the search's resolution (runs/threshold_search/result.txt).
+takes 13 to 24 trials where a bisection took 29, and every simulation uses ngspice's KLU
+solver, about a third faster than its default here (runs/threshold_search/result.txt).
+Attempts that did not help are in doc/failures.md.
 
 ## Using it
 
@@ -135,8 +155,9 @@ and the configuration prints SIGNOFF OPEN.
 | Command | What it does |
 |---|---|
 | `make` | Netlists the xschem cells, maps the encoder onto the kit's standard cells, draws the comparison cell, and runs the main job, the ramp at the typical corner, printing its code sequence; 9 min 10 s on a clean clone of fcc2ced (2026-12-24), most of it the ramp, which says so as it starts and prints nothing more until it ends |
-| `make test` | The project's own tests (tests/run_tests.tcl), then `signoff run` on every configuration in signoff/, then prints the ramp's code sequence from the log of that run; 29 min on 8 cores in the run above |
+| `make test` | The project's own tests (tests/run_tests.tcl), then `signoff run` on every configuration in signoff/, then prints the ramp's code sequence from the log of that run; 26 min on 8 cores in the run above |
 
+`make cpu` sums the wall times of the last sign-off's run folders by bench.
 `make lock` copies the locked limits into signoff/ (they are never edited), and `make runs`
 renews the records under runs/, which are kept outside CI. `make crossings` runs the short
 benches once at the crossings of the specification's ranges (runs/crossings/crossings.toml)

@@ -43,7 +43,7 @@ two clock edges of latency.
 
 ## Results
 
-Figures come from the clean-clone CI run of commit 4f5fa4a (2026-12-24) unless a row
+Figures come from the clean-clone CI run of commit ea8572d (2026-12-25) unless a row
 names another run. "Quantizer, cell extracted" is the whole quantizer with the comparison
 cell's extraction and every other block from its schematic. "Extracted" is the drawn
 cell alone. "Schematic" is a bench on schematic cells only. "Model" is the real-number
@@ -57,8 +57,8 @@ model with parameters from its block benches at the same corner.
 | Wrong decisions of the drawn comparator moved to -4, +4, +12 uA | 0 | 0 | 0 | every corner | extracted |
 | Wrong codes at 120 MS/s (stretch) | 0 | 8 | 8 | every corner | quantizer, cell extracted |
 | Thresholds | ±1 uA of nominal | -12.02, -4.02, 4.02, 12.08 uA | the same | tt | quantizer, cell extracted |
-| Threshold sigma, 30 samples | 0.6666 uA | 0.448 to 0.565 uA | 0.565 uA (+4 uA) | tt | quantizer, cell extracted |
-| Threshold sigma at ss_cold, 30 samples | 0.6666 uA | | 0.559 uA (+4 uA) | ss_cold | quantizer, cell extracted |
+| Threshold sigma, 30 samples | 0.6666 uA | 0.447 to 0.566 uA | 0.566 uA (+4 uA) | tt | quantizer, cell extracted |
+| Threshold sigma at ss_cold, 30 samples | 0.6666 uA | | 0.567 uA (+4 uA) | ss_cold | quantizer, cell extracted |
 | Held-current error, a schematic copy | 0.3 uA | 0.086 uA | 0.184 uA | ss_cold | quantizer, cell extracted |
 | Held-current error, the drawn copy | 0.3 uA | 0.093 uA | 0.189 uA | ss_cold | extracted |
 | Held-current error (stretch) | 0.15 uA | 0.086 uA | 0.184 uA | ss_cold | quantizer, cell extracted |
@@ -67,8 +67,8 @@ model with parameters from its block benches at the same corner.
 | CMFB start-up after the supply ramp | 500 ns | 323.3 ns | 360.8 ns | ff_cold | quantizer, cell extracted |
 | Headroom at full-scale input | 0 mV | | 17.4 mV | ss_cold | quantizer, cell extracted |
 | Power, encoder included | 1.0 mW | 0.631 mW | 0.631 mW | tt | quantizer, cell extracted |
-| Model against transistor thresholds | 0.5 uA | 0.067 uA | 0.242 uA | ss_cold | model (CI run of 966d58e) |
-| Model thresholds | ±1 uA of nominal | -12.09, -4.02, 4.03, 12.09 uA | -12.29 uA (-12 uA) | ff_cold | model (CI run of 966d58e) |
+| Model against transistor thresholds | 0.5 uA | 0.067 uA | 0.241 uA | ss_cold | model |
+| Model thresholds | ±1 uA of nominal | -12.09, -4.02, 4.03, 12.09 uA | -12.29 uA (-12 uA) | ff_cold | model |
 | Step residue after a 32 uA step (stretch) | 1.5 uA | 3.87 uA | 5.03 uA | ss_hot | quantizer, cell extracted |
 | Clamp loop phase margin (pending) | 45 deg | 49.4 deg | 36.5 deg | ss_cold | schematic |
 | Substrate tie distance (LU.b) | 20 um | | 16.42 um | layout | extracted |
@@ -82,7 +82,7 @@ decides about 0.2 uA above its DC balance at the slow corners (-11.53 against -1
 ss_cold), which the schematic comparators do not, and which the model does not carry.
 
 The encoder is checked around the model and through the kit's flow (the clean-clone CI
-run of 966d58e, 2026-12-24):
+run of ea8572d, 2026-12-25):
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|

@@ -266,10 +266,28 @@ trials of a pair give one row, the slower. The model then agreed within 0.07 uA 
   takes t at the period less 1.0 ns, which leaves the slow corner 0.14 ns of setup slack
   once hold repair has put delay cells on t.
 
+## Sign-off CPU time
+A clean-clone CI run of fe61bb6 took 11,679 CPU-seconds, too much for a two-core machine
+within CI's time. We shortened the benches in three steps, each measured by a clean-clone
+`.ci/run` under `/usr/bin/time -v`:
+- e44d4fa: two conversions at each level in steps and cell_steps, threshold trials that
+  end 50 ps after the read with 50 ps steps and no repeated trial, and a start-up run
+  that ends once its figure is decided gave 9,635 CPU-seconds. The threshold bench took
+  the largest share, a third of every trial spent in gmin stepping.
+- Two tries did not help. Source stepping alone for the trials' operating points took a
+  third of the iterations at tt, but failed in 12 of the 60 mismatch runs ("Transient op
+  failed, timestep too small"). A search guide whose zero was the latch's balance rather
+  than its 0.5 V crossing at the read took 271 trials on 14 samples at ss_cold, against
+  268 before. Steps of 50 ps in the hold bench moved its held-current error at tt from
+  0.086 to 0.098 uA, so that bench keeps 20 ps.
+- ea8572d: gmin stepping from a factor of 4 and a time-step tolerance of 10 in the
+  threshold trials, and 8 periods in band with 100 ps steps in the start-up run, gave
+  8,776 CPU-seconds, under our budget of 9,000 and over our aim of 8,000.
+
 ## Open failures
 - Threshold mismatch: on the 42.5 kOhm common-mode resistors every row is met with 30
-  samples at tt and ss_cold, 0.45 to 0.57 uA (CI run of 4f5fa4a). Our aim of 0.55 uA is
-  missed at +4 uA (0.565 at tt, 0.559 at ss_cold).
+  samples at tt and ss_cold, 0.44 to 0.57 uA (CI run of ea8572d). Our aim of 0.55 uA is
+  missed at +4 uA (0.566 at tt, 0.567 at ss_cold).
 - Clamp loop margin (the project's own row): 36.5 degrees at ss_cold, 45.0 at ff_cold and
   49.0 at ss_hot on the 42.5 kOhm design; it stays in the pending list. The clamp's rest
   level against its drivers' trip, which resistor loads and an inverter do not hold over
