@@ -45,11 +45,11 @@ xbias vdd vss iref vbn vbnc vbp vbpc vcmref bias
 xclk vdd vss phi1 phi2 p1 p1b rst clkd clock_driver
 xcell vdd vss iinp iinn p1 p1b rst vbp vbn vbnc vcmref xp0 xn0 t0 gp gn comparison_cell
 xcopy1 vss gp gn vbnc xp1 xn1 mem_copy
-xcomp1 vdd vss xp1 xn1 rst t1 vbn comparator
+xcomp1 vdd vss xp1 xn1 rst t1 vbn p1 comparator
 xcopy2 vss gp gn vbnc xp2 xn2 mem_copy
-xcomp2 vdd vss xp2 xn2 rst t2 vbn comparator
+xcomp2 vdd vss xp2 xn2 rst t2 vbn p1 comparator
 xcopy3 vss gp gn vbnc xp3 xn3 mem_copy
-xcomp3 vdd vss xp3 xn3 rst t3 vbn comparator
+xcomp3 vdd vss xp3 xn3 rst t3 vbn p1 comparator
 xcopycm vss gp gn vbnc cm cm mem_copy
 
 * BANK AND ENCODER, swapped

@@ -16,24 +16,18 @@ set drawn {
     xcopy.xcn nmos xcopy/cn   gn    vss
     xcopy.xkp nmos xp         vbnc  xcopy/cp
     xcopy.xkn nmos xn         vbnc  xcopy/cn
-    xcomp.xdt nmos xcomp/sn   vbn   vss
 }
 set cell_path xq.xcell
 
 # The latch tail xt is left out. It feeds only the latch, and once the latch has
 # resolved no branch above it conducts, so it sits at zero current and zero Vds by
-# design. The clamp-control tail xdt stays, since it biases the summing-node side.
+# design.
 
 # SCHEMATIC PARTS
 set schematic_nmos {}
 foreach copy {xcopy1 xcopy2 xcopy3 xcopycm} {
     foreach device {xcp xcn xkp xkn} {
         lappend schematic_nmos xq.$copy.$device
-    }
-}
-foreach comparator {xcomp1 xcomp2 xcomp3} {
-    foreach device {xdt} {
-        lappend schematic_nmos xq.$comparator.$device
     }
 }
 foreach device {xdd xdp0 xdp1 xdn2 xdn3} {

@@ -16,7 +16,8 @@ T {inv_2 driven from p1, so the dummies turn on one gate delay after
 the switches turn off (about 28 fF of four 1/0.3 dummies,
 route and rst logic)} 120 120 0 0 0.2 0.2 {}
 T {estimated route to the four dummies} 160 220 0 0 0.2 0.2 {}
-T {dlygate4sd2_1 brings the rst release to about 0.4 ns after phi1 falls} 120 420 0 0 0.2 0.2 {}
+T {three dlygate4sd3_1 bring the rst release to about 1.3 ns after phi1 falls, so the
+summing nodes have integrated the held current before the latches sample them} 120 380 0 0 0.2 0.2 {}
 T {nand2_2 of p1b and its delayed copy, so rst rises one gate
 after p1b falls and falls only after the delay. nand2_1 gave
 a 110 ps rst fall into the comparators} 120 520 0 0 0.2 0.2 {}
@@ -43,9 +44,15 @@ C {devices/lab_pin.sym} 40 180 2 0 {name=l6 sig_type=std_logic lab=p1b}
 C {sg13g2_pr/cap_cpara.sym} 120 240 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 120 210 0 0 {name=l7 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 120 270 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 0 440 0 0 {name=xdelay VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 440 0 0 {name=xdelay1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -40 440 0 0 {name=l9 sig_type=std_logic lab=p1b}
-C {devices/lab_pin.sym} 40 440 2 0 {name=l10 sig_type=std_logic lab=p1b_delayed}
+C {devices/lab_pin.sym} 40 440 2 0 {name=l10 sig_type=std_logic lab=p1b_delay1}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 200 440 0 0 {name=xdelay2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 160 440 0 0 {name=l20 sig_type=std_logic lab=p1b_delay1}
+C {devices/lab_pin.sym} 240 440 2 0 {name=l21 sig_type=std_logic lab=p1b_delay2}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 400 440 0 0 {name=xdelay3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 360 440 0 0 {name=l22 sig_type=std_logic lab=p1b_delay2}
+C {devices/lab_pin.sym} 440 440 2 0 {name=l23 sig_type=std_logic lab=p1b_delayed}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 0 560 0 0 {name=xrst VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -60 540 0 0 {name=l11 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} -60 580 0 0 {name=l12 sig_type=std_logic lab=p1b_delayed}

@@ -8,7 +8,9 @@ T {CASCODES} -60 -130 0 0 0.3 0.3 {}
 T {COPIES} -60 140 0 0 0.3 0.3 {}
 T {copy, one finger of the memory device, k = 1/2} -40 350 0 0 0.2 0.2 {}
 T {copy, k = 1/2} 300 350 0 0 0.2 0.2 {}
-T {cascode, wide for a low Vdsat at the summing node} -40 80 0 0 0.2 0.2 {}
+T {cascode, wide for a low Vdsat at the summing node;
+L 0.6 um, as at 0.3 um the copy followed the summing
+nodes' swing (hold error 0.32 uA at ff_cold)} -40 80 0 0 0.2 0.2 {}
 T {cascode} 300 80 0 0 0.2 0.2 {}
 N 20 240 20 210 {lab=cp}
 N 20 300 20 330 {lab=vss}
@@ -40,12 +42,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 340 270 0 0 {name=cn l=2.7u w=2.8u ng=1 m=1 model
 C {lab_pin.sym} 360 210 0 1 {name=l4 lab=cn}
 C {lab_pin.sym} 360 330 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 300 270 0 0 {name=l6 lab=gn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=kp l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=kp l=0.6u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 0 1 {name=l7 lab=op}
 C {lab_pin.sym} 20 60 0 1 {name=l8 lab=cp}
 C {lab_pin.sym} -40 0 0 0 {name=l9 lab=vbnc}
 C {lab_pin.sym} 110 0 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=kn l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=kn l=0.6u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -60 0 1 {name=l11 lab=on}
 C {lab_pin.sym} 360 60 0 1 {name=l12 lab=cn}
 C {lab_pin.sym} 300 0 0 0 {name=l13 lab=vbnc}

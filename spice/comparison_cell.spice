@@ -4,5 +4,5 @@
 xmem vdd vss iinp iinn gp gn p1 p1b vcmfb vbp vcms mem_core
 xcmfb vdd vss vcms vcmref vbn vcmfb cmfb_ota
 xcopy vss gp gn vbnc xp xn mem_copy
-xcomp vdd vss xp xn rst t vbn comparator
+xcomp vdd vss xp xn rst t vbn p1 comparator
 .ends comparison_cell
