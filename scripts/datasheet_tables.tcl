@@ -445,7 +445,7 @@ level sampled and the level at the end of the hold, $made" {corner conversion sa
         }
     }
     dict set tables step_residue.txt [table "$source, step_residue bench: residue of the first conversion after each\
-step, referred to the input, $made" {corner direction step_ua residue_ua} $rows]
+step in the copy, referred to the input, $made" {corner direction step_ua residue_ua} $rows]
 
     # CMFB LOOP
     set states [glob -nocomplain -directory [file join $rerun spec cmfb] -type d *_hold_0]
@@ -552,9 +552,13 @@ proc fake_run {run rerun} {
         "hold: conversion 3 error 0.03 uA" "error_ua = 0.2" ""
     } \n]
 
+    # The residues at the decision are printed beside the copy's and stay out of the table.
     write_text [file join $run spec step_residue tt run.log] [join {
-        "step_residue: copy gain from iin 0.38" "residue_down_8 = 0.8" "residue_up_4 = -0.5"
-        "residue_down_4 = 0.4" "residue_up_8 = -0.9" "residue_32_ua = 0.9" ""
+        "step_residue: comparator 0 summing-node gain -16 mV/uA at the release, copy gain 0.38"
+        "residue_down_16 = 1.6" "residue_up_8 = -0.8" "residue_down_8 = 0.9" "residue_up_16 = -1.5"
+        "decision_residue_up_8 = -2.7" "decision_residue_down_8 = 2.5" "decision_residue_up_16 = -3.2"
+        "decision_residue_down_16 = 3.1" "residue_32_ua = 1.6" "decision_residue_32_ua = 3.2"
+        "decision_excess_32_ua = 1.7" ""
     } \n]
 
     # cmfb: the margin falls between 1 and 10 MHz, 180 - 60 - 40*2/3 deg
@@ -614,7 +618,7 @@ proc selftest {} {
     expect "hold of conversion 2" [table_row $hold "tt 2"] "tt 2 8 8 0.2"
     expect "hold of conversion 3" [table_row $hold "tt 3"] "tt 3 8 4 0.03"
     set residue [read_text [file join $out step_residue.txt]]
-    expect "residue rows" [lrange [split $residue \n] 2 end-1] {{tt up 4 -0.5} {tt down 4 0.4} {tt up 8 -0.9} {tt down 8 0.8}}
+    expect "residue rows" [lrange [split $residue \n] 2 end-1] {{tt up 8 -0.8} {tt down 8 0.9} {tt up 16 -1.5} {tt down 16 1.6}}
     set loop [read_text [file join $out cmfb_loop.txt]]
     expect "first loop row" [table_row $loop 100000] "100000 20.000 -10.00 20.000 -10.00"
     expect "loop source line" [regexp {^Hand rerun at ss_cold .* 93.3333 deg in hold} $loop] 1

@@ -416,7 +416,7 @@ def residue_plot(path):
     canvas = Canvas(600, 400)
     axes = Axes(canvas, (70, 70, 580, 360), (0, max(steps)*1.1), (-reach, reach))
     axes.frame(ticks(steps), ticks(range(-int(reach), int(reach) + 1)), "Input step (uA)",
-               "Residue of the first conversion (uA)")
+               "Residue in the copy (uA)")
     axes.plot((0, max(steps)*1.1), (0, 0), BLACK, 0.8)
     entries = []
     for corner in corners:

@@ -69,7 +69,7 @@ model with parameters from its block benches at the same corner.
 | Power, encoder included | 1.0 mW | 0.631 mW | 0.631 mW | tt | quantizer, cell extracted |
 | Model against transistor thresholds | 0.5 uA | 0.067 uA | 0.241 uA | ss_cold | model |
 | Model thresholds | ±1 uA of nominal | -12.09, -4.02, 4.03, 12.09 uA | -12.29 uA (-12 uA) | ff_cold | model |
-| Step residue after a 32 uA step (stretch) | 1.5 uA | 3.87 uA | 5.03 uA | ss_hot | quantizer, cell extracted |
+| Step residue after a 32 uA step, in the copy (stretch) | 1.5 uA | 3.87 uA | 5.03 uA | ss_hot | quantizer, cell extracted |
 | Clamp loop phase margin (pending) | 45 deg | 49.4 deg | 36.5 deg | ss_cold | schematic |
 | Substrate tie distance (LU.b) | 20 um | | 16.42 um | layout | extracted |
 | Space beside wide lines, margin over the rule | 0 um | | 1.0 um | layout | extracted |
@@ -80,6 +80,25 @@ copy read in the same quantizer, and the CMFB margin drops from 70.6 to 69.0 deg
 the drawn cell's wiring. These are what the layout costs. The drawn comparator also
 decides about 0.2 uA above its DC balance at the slow corners (-11.53 against -11.75 uA at
 ss_cold), which the schematic comparators do not, and which the model does not carry.
+
+### Step residue
+
+The step_residue bench steps the input by 8, 16 and 32 uA, up and down, and reads the
+first conversion after each step against the last one at the same level, referred to the
+input and positive where the first conversion reads above the settled level. The 8 and
+16 uA steps land 2 uA beyond the threshold they are read at (+12 uA after a step up, -12
+uA after a step down), the full-scale steps 4 uA beyond it, so each residue pushes toward
+the wrong decision. Each step is read twice. At the decision, the bench reads the
+comparator's summing-node difference v(xp) - v(xn) at its latch release, found in every
+conversion as the fall of the comparators' reset line through vdd/2, and converts it
+through the gain of the same nodes, read the same way, at settled levels 2 uA each side of
+that threshold. In the copy, it reads a copy's differential current 0.1 ns before phi1
+falls, through the copies' gain from -16 to +16 uA (for the drawn -12 uA comparator, whose
+copy is inside the extraction, another copy on the same held gates). The stretch row
+step_residue_32 holds the copy's residue after the 32 uA steps; the row
+decision_residue_excess holds, after the same steps, how far the residue at the decision
+exceeds the copy's in the same conversion, which is what the summing nodes add. The plot
+shows the copy's residues.
 
 The encoder is checked around the model and through the kit's flow (the clean-clone CI
 run of ea8572d, 2026-12-25):
@@ -104,7 +123,7 @@ written out.
 | doc/plots/thresholds.png | The four thresholds of the 30 mismatch samples at tt and ss_cold |
 | doc/plots/hold_error.png | Held-current error against input at the four corners |
 | doc/plots/cmfb_loop.png | CMFB loop gain and phase at ss_cold, track and hold |
-| doc/plots/step_residue.png | Residue of the first conversion against step size, up and down |
+| doc/plots/step_residue.png | Residue of the first conversion in the copy against step size, up and down |
 | doc/comparison_cell.png | The drawn comparison cell |
 
 ## Model
