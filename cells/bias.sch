@@ -20,9 +20,11 @@ T {5 uA for the vbn diode} 640 80 0 0 0.2 0.2 {}
 T {vbn diode, shaped like the CMFB tail} 640 350 0 0 0.2 0.2 {}
 T {5 uA for the copy cascode bias} 980 80 0 0 0.2 0.2 {}
 T {weak diode puts the copy drains near 0.3 V;
-0.6 um leaves the cascodes margin at ss_hot} 980 350 0 0 0.2 0.2 {}
+0.8 um balances the copy cascodes at fs_hot
+against the copies at ss_cold} 980 350 0 0 0.2 0.2 {}
 T {5 uA sink for the bank cascode bias} 1320 350 0 0 0.2 0.2 {}
-T {sets the bank sources about 0.27 V below vdd} 1320 80 0 0 0.2 0.2 {}
+T {sets the bank sources' drain level; 2 um keeps
+the bank cascodes in saturation at sf_hot} 1320 80 0 0 0.2 0.2 {}
 T {decoupling} -40 620 0 0 0.2 0.2 {}
 T {decoupling} 300 620 0 0 0.2 0.2 {}
 T {decoupling} 640 620 0 0 0.2 0.2 {}
@@ -105,7 +107,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=mbc1 l=3u w=4.76u ng=7 m=1 model
 C {lab_pin.sym} 1040 -60 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 1040 60 0 1 {name=l19 lab=vbnc}
 C {lab_pin.sym} 980 0 0 0 {name=l20 lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 270 0 0 {name=mbc2 l=4u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 270 0 0 {name=mbc2 l=4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 210 0 1 {name=l21 lab=vbnc}
 C {lab_pin.sym} 1040 330 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 980 270 0 0 {name=l23 lab=vbnc}
@@ -113,7 +115,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1360 270 0 0 {name=mbp1 l=2u w=6u ng=1 m=1 model=
 C {lab_pin.sym} 1380 210 0 1 {name=l24 lab=vbpc}
 C {lab_pin.sym} 1380 330 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 1320 270 0 0 {name=l26 lab=vbn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=mbp2 l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=mbp2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -60 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1380 60 0 1 {name=l28 lab=vbpc}
 C {lab_pin.sym} 1320 0 0 0 {name=l29 lab=vbpc}
