@@ -21,11 +21,9 @@
 *   29 - 31       10    gain of +12 uA, low
 *   32 - 33        6    (2 conversions)
 *   34 - 36       14    up_8, read at +12 uA
-* A settled level is read at the last conversion at that level. The summing nodes keep
-* more of a step than the copy does: in a hand run at tt on the schematic, the third
-* conversion after a 32 uA step read 0.1 uA from the fifth and the fourth 0.01 uA, so
-* the full-scale steps get four conversions. A level that only starts a step gets two;
-* the copy's second conversion there was within 0.04 uA of its fifth.
+* A settled level is read at the last conversion at that level. The full-scale steps
+* get four conversions and a level that only starts a step gets two, so that every
+* step starts from a level the copy has settled to.
 vlevel level 0 pwl(0 -16 {3*tper-1p} -16 {3*tper} 16 {7*tper-1p} 16 {7*tper} -16 {11*tper-1p} -16
 + {11*tper} -6 {13*tper-1p} -6 {13*tper} -14 {16*tper-1p} -14 {16*tper} -10 {19*tper-1p} -10
 + {19*tper} 2 {21*tper-1p} 2 {21*tper} -14 {24*tper-1p} -14 {24*tper} -2 {26*tper-1p} -2
@@ -74,10 +72,9 @@ let step_comp[5] = 0
 
 * GAINS: the summing nodes' from 2 uA each side of the threshold, the copies' from full scale
 * The summing nodes' difference follows a straight line through these levels out to 4 uA
-* from the threshold: in a hand run at tt on the schematic, five conversions a level, the
-* settled difference at 16 uA (+12 uA comparator) and -16 uA (-12 uA comparator) lay
-* within 0.5 mV of it. Farther out the comparator's clamp holds it near 60 mV, so a
-* first conversion that reached the clamp would read a residue too small.
+* from the threshold. In a hand run of this deck at tt on the schematic, the settled
+* difference at 16 uA (+12 uA comparator) and -16 uA (-12 uA comparator) lay within
+* 0.2 mV of the line, at 6.0 and 6.7 mV per uA.
 let decide_low = vector(4)*0 - 1
 let decide_high = vector(4)*0 - 1
 let decide_low[0] = 15

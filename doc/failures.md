@@ -284,14 +284,58 @@ within CI's time. We shortened the benches in three steps, each measured by a cl
   threshold trials, and 8 periods in band with 100 ps steps in the start-up run, gave
   8,776 CPU-seconds, under our budget of 9,000 and over our aim of 8,000.
 
+## Summing nodes that remembered the last conversion
+On a seeded sequence with a new level every conversion, the transistors gave 16 to 25
+wrong codes of 40 over the four corners, where the model gave 9 to 16. The summing nodes
+of the comparator with 42.5 kOhm common-mode resistors and a clamp loop kept about 0.3
+of each step at the latch's release, because their time constant (5 to 6 ns at ss_hot)
+was close to the 8.9 ns track phase. We replaced the clamp loop rather than shorten that
+time constant:
+- While p1 is high, sp and sn tie xp and xn to the replica level c and eq shorts them,
+  so each conversion starts from zero difference.
+- In hold each node settles through 85 kOhm to c, and the latch is released 1.3 ns after
+  phi1 falls (three kit delay cells), when a 2 uA difference has built up 15 to 20 mV.
+- Once the latch has decided, da and db short xp to xn.
+On the schematic at tt (signoff sim of step_residue, this change) the residue at the
+decision after a 32 uA step was 2.98 uA against 3.09 uA in the copy, so the nodes add
+nothing to the memory's own residue. The clamp bench and its phase-margin row went with
+the clamp loop.
+
+## Hold error from the decided latch
+The first cut of the new comparator held its copy current to 0.32 uA at ff_cold, over
+the 0.3 uA limit (hold bench, schematic). Hand runs that saved the summing nodes showed
+three causes:
+- A decided latch has no path to vdd, so the tail pulled da, db and tl to ground, and
+  the input pair's gates drew charge off xp and xn. Their common mode fell from 0.72 to
+  0.50 V within 1.5 ns of the decision.
+- The 4/0.3 um copy cascodes let the copy current follow the nodes' swing.
+- sp, sn and eq dropped the nodes' common mode by about 90 mV when p1 fell.
+We open the tail with a switch driven by nor(t, tb), made the cascodes 8/0.6 um, and
+added half-size dummies on xp and xn, driven by a local inverse of p1. The hold error
+at ff_cold went from 0.32 to 0.11 uA, and the worst of the four corners is now 0.21 uA
+at ss_cold (signoff sim of hold, schematic, after the bias change below). Tried and
+dropped:
+- Without the equalizer after the decision the error at ff_cold rose to 0.54 uA.
+- Reset switches of 0.13 um length gave 0.30 uA at ss_hot, because at 1.08 V and c
+  near 0.58 V they no longer held the nodes together in track.
+- A stronger equalizer after the decision (3/0.3 um) changed nothing.
+
+## Headroom at the crossings
+With the new comparator, the headroom bench at the nine crossings (schematic) missed at
+fs_hot (-45.9 mV), ss_hot_bcs (-50.0), ff_hot_lv (-5.8) and sf_hot (-6.1). Reading every
+device's margin showed the copy cascodes out of saturation at the three hot crossings
+and the bank cascode of the +12 uA threshold at sf_hot. The copy cascode gate vbnc comes
+from a weak long diode whose overdrive grows with temperature faster than the cascodes'
+own, so the copy drains rose too far at 70 C. We widened that diode from 0.6 to 0.8 um
+and the bank cascode diode from 1.5 to 2 um. At 0.9 um alone the hot crossings had 25 mV
+but the copies at ss_cold only 21 mV. After the change every one of the ten corners has
+at least 6.4 mV (fs_hot), and ss_cold has 37.0 mV (hand runs of the headroom deck at
+each corner, schematic).
+
 ## Open failures
 - Threshold mismatch: on the 42.5 kOhm common-mode resistors every row is met with 30
   samples at tt and ss_cold, 0.44 to 0.57 uA (CI run of ea8572d). Our aim of 0.55 uA is
   missed at +4 uA (0.566 at tt, 0.567 at ss_cold).
-- Clamp loop margin (the project's own row): 36.5 degrees at ss_cold, 45.0 at ff_cold and
-  49.0 at ss_hot on the 42.5 kOhm design; it stays in the pending list. The clamp's rest
-  level against its drivers' trip, which resistor loads and an inverter do not hold over
-  supply and process, is the cause left to fix (entries above).
 - Headroom at the crossings (runs/crossings/result.txt, 2026-12-24): -35.4 mV at ff_hot_lv,
   -37.8 at fs_hot, -27.1 at sf_hot, -64.5 at ss_cold_bcs and -121.5 at ss_hot_bcs, against
   17.4 mV at ss_cold, where the specification sets the row. Not mended; the device that
