@@ -1,4 +1,4 @@
-* model_blocks: DC thresholds and held-current error of the quantizer's blocks
+* model_blocks: DC thresholds, held-current error and summing-node gain of the quantizer's blocks
 .param fs=80e6
 .include benches/quantizer_bench.spice
 
@@ -11,6 +11,7 @@ vlevel level 0 dc 0
 set num_threads=1
 let tperv = @vtper[dc] - @vtshift[dc]
 set tper = "$&tperv"
+let vhalf = @vdd[dc]/2
 
 * DC THRESHOLDS
 * In track with the latches reset, a threshold is where its summing nodes balance.
@@ -26,9 +27,11 @@ while k lt 4
   let k = k + 1
 end
 
-* HELD-CURRENT ERROR
+* HELD-CURRENT ERROR AND SUMMING NODES
 * The copy current 0.1 ns before phi1 falls, and its mean around the latches' release.
-save @n.xq.xcopy1.xcp.nsg13_lv_nmos[ids] @n.xq.xcopy1.xcn.nsg13_lv_nmos[ids]
+* The summing-node differences of the -12 and +12 uA comparators are read where the
+* reset line falls through mid-supply, which releases the latches.
+save @n.xq.xcopy1.xcp.nsg13_lv_nmos[ids] @n.xq.xcopy1.xcn.nsg13_lv_nmos[ids] v(xq.rst)
 foreach level -16 -8 0 8 16
   alter vlevel dc = $level
   tran 20p $tper
@@ -38,5 +41,16 @@ foreach level -16 -8 0 8 16
   meas tran before find dcopy at=0.4n
   meas tran after avg dcopy from=0.9n to=1.4n
   echo "hold $level $&before $&after"
+  let release = -1
+  let node0 = 1e30
+  let node3 = 1e30
+  meas tran release when v(xq.rst)=$&vhalf fall=1 from=0.5n
+  if release gt 0
+    let difference0 = v(xq.xp0) - v(xq.xn0)
+    let difference3 = v(xq.xp3) - v(xq.xn3)
+    meas tran node0 find difference0 at=$&release
+    meas tran node3 find difference3 at=$&release
+  end
+  echo "node $level $&node0 $&node3"
 end
 .endc

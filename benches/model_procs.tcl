@@ -128,6 +128,75 @@ proc settle_fraction {start stepped settled} {
     return $fraction
 }
 
+# The row of a table whose first number is level, or an error naming what lacks it.
+proc row_at {rows level what} {
+    set row [lsearch -inline -real -index 0 $rows $level]
+    if {$row eq ""} {
+        error "no $what at $level uA"
+    }
+    return $row
+}
+
+# Mean settle fraction of the copy over full-scale steps. Each step is {landing start
+# stepped}: the copy current at the DC point and at the end of the first track phase;
+# the settled current is the hold table's "before" at the landing level.
+proc copy_fraction {steps holds} {
+    set landings [lmap step $steps {lindex $step 0}]
+    if {[llength [lsort -unique -real $landings]] != [llength $landings]} {
+        error "a step lands twice on one level"
+    }
+    set sum 0.0
+    foreach step $steps {
+        lassign $step landing start stepped
+        set settled [lindex [row_at $holds $landing "hold reading"] 1]
+        set sum [expr {$sum + [settle_fraction $start $stepped $settled]}]
+    }
+    return [expr {$sum/[llength $steps]}]
+}
+
+# Mean fraction of a full-scale step left at the latch release. Each step is {landing
+# node0 node3}: the summing-node differences (V) of the -12 and +12 uA comparators in
+# the first conversion after a step from -landing to landing. A step is read at the
+# comparator its landing lies 4 uA beyond, through the gain of its summing nodes from
+# the settled readings (nodes, {level node0 node3}) at the landing and 8 uA inside it.
+proc decision_fraction {steps nodes} {
+    set landings [lmap step $steps {lindex $step 0}]
+    if {[llength [lsort -unique -real $landings]] != [llength $landings]} {
+        error "a step lands twice on one level"
+    }
+    set sum 0.0
+    foreach step $steps {
+        set landing [lindex $step 0]
+        if {abs($landing) != 16} {
+            error "a step lands at $landing uA, not full scale"
+        }
+        set column [expr {$landing > 0 ? 2 : 1}]
+        set inner [expr {$landing > 0 ? $landing - 8 : $landing + 8}]
+        set settled [lindex [row_at $nodes $landing "summing-node reading"] $column]
+        set gain [expr {([lindex [row_at $nodes $landing "summing-node reading"] $column]
+            - [lindex [row_at $nodes $inner "summing-node reading"] $column])/($landing - $inner)}]
+        if {abs($gain) < 1e-3} {
+            error "the summing nodes do not follow the input at $landing uA"
+        }
+        set first [lindex $step $column]
+        set sum [expr {$sum + ($first - $settled)/($gain*(-2.0*$landing))}]
+    }
+    return [expr {$sum/[llength $steps]}]
+}
+
+# Fraction of the previous conversion that the summing nodes add at the release, on
+# top of the copy's: the two fractions settle in cascade.
+proc node_fraction {decision settle} {
+    if {$settle < 0 || $settle >= 1} {
+        error "settle fraction $settle outside 0 to 1"
+    }
+    set fraction [expr {($decision - $settle)/(1.0 - $settle)}]
+    if {$fraction <= -1 || $fraction >= 1} {
+        error "summing-node fraction $fraction outside -1 to 1"
+    }
+    return $fraction
+}
+
 # Figures "NAME = number" of a log, in the order of names.
 proc figures_of {log names} {
     set values {}
@@ -154,4 +223,113 @@ proc worst_difference {first second} {
         set worst [expr {max($worst, abs($a - $b))}]
     }
     return $worst
+}
+
+# LEVEL SEQUENCE
+# The eight levels 2 uA from a threshold, and the code each one must give.
+proc sequence_allowed {} {
+    return {-14 -10 -6 -2 2 6 10 14}
+}
+
+proc ideal_code {level} {
+    set code 0
+    foreach threshold {-12 -4 4 12} {
+        if {$level > $threshold} {
+            incr code
+        }
+    }
+    return $code
+}
+
+# Levels of a sequence file, one a line, with "#" starting a comment line. Every level
+# is one of the allowed eight and differs from the one before.
+proc sequence_levels {text} {
+    set levels {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![string is integer -strict $line] || $line ni [sequence_allowed]} {
+            error "level \"$line\" is not one of [sequence_allowed] uA"
+        }
+        if {[llength $levels] && $line == [lindex $levels end]} {
+            error "level $line repeats at conversion [llength $levels]"
+        }
+        lappend levels [expr {int($line)}]
+    }
+    if {[llength $levels] < 2} {
+        error "a sequence of [llength $levels] levels"
+    }
+    return $levels
+}
+
+# Codes of the quantizer's sequence deck by conversion, from its lines "conversion N
+# level L code C expected E wrong bits W". Every conversion of levels must appear once
+# with its own level, and the deck's wrong_codes line must be there, which it prints
+# only when every bit and code was read.
+proc transistor_codes {log levels} {
+    set codes [dict create]
+    foreach line [split $log \n] {
+        if {![string match "conversion *" [string trim $line {" }]]} {
+            continue
+        }
+        if {![regexp {^"?conversion (\d+) level (\S+) code (\d+) expected \d+ wrong bits \d+"?\s*$} $line -> n level code]} {
+            error "garbled conversion line: $line"
+        }
+        if {$n >= [llength $levels] || [dict exists $codes $n]} {
+            error "conversion $n is out of the sequence or read twice"
+        }
+        if {![string is double -strict $level] || $level != [lindex $levels $n]} {
+            error "conversion $n ran at $level uA, not [lindex $levels $n]"
+        }
+        if {$code > 4} {
+            error "conversion $n gave code $code"
+        }
+        dict set codes $n $code
+    }
+    if {[dict size $codes] != [llength $levels]} {
+        error "[dict size $codes] of [llength $levels] conversions read"
+    }
+    figures_of $log wrong_codes
+    return [lmap n [lsort -integer [dict keys $codes]] {dict get $codes $n}]
+}
+
+# Codes of the model's sequence bench, from its one line "model_sequence: codes ...".
+proc model_codes {output count} {
+    set found [regexp -all -inline -line {^model_sequence: codes(( \d+)*)\s*$} $output]
+    if {[llength $found] != 3} {
+        error "[expr {[llength $found]/3}] code lines from the model"
+    }
+    set codes [string trim [lindex $found 1]]
+    if {[llength $codes] != $count} {
+        error "[llength $codes] model codes for $count conversions"
+    }
+    foreach code $codes {
+        if {$code > 4} {
+            error "the model gave code $code"
+        }
+    }
+    return [lmap code $codes {expr {int($code)}}]
+}
+
+# Conversions at which two code lists differ.
+proc differing_conversions {first second} {
+    if {[llength $first] != [llength $second] || ![llength $first]} {
+        error "code lists of [llength $first] and [llength $second]"
+    }
+    set differing {}
+    set n 0
+    foreach a $first b $second {
+        if {$a != $b} {
+            lappend differing $n
+        }
+        incr n
+    }
+    return $differing
+}
+
+# Conversions whose code is not the ideal code of its level.
+proc wrong_conversions {codes levels} {
+    return [differing_conversions $codes [lmap level $levels {ideal_code $level}]]
 }

@@ -29,15 +29,17 @@ module citmora_quantizer #(
     int  hold_rows;
     int  delay_rows;
     real settle_fraction;
+    real node_fraction;
 
     real tracked;
     real held;
+    real seen;                          // held current at the latch release, uA
     int  conversion;
 
     // PARAMETERS
     // Each line of the file holds a key and two numbers: "threshold K UA",
     // "hold INPUT_UA ERROR_UA" and "delay OVERDRIVE_UA NS" (each table in rising
-    // order), and "settle FRACTION 0".
+    // order), "settle FRACTION 0" and "node FRACTION 0".
     initial begin
         int    file;
         int    count;
@@ -51,6 +53,7 @@ module citmora_quantizer #(
         hold_rows = 0;
         delay_rows = 0;
         settle_fraction = -1.0;
+        node_fraction = 1.0e30;
         foreach (threshold[k]) threshold[k] = 1.0e30;
         if (PARAMS == "") $fatal(1, "citmora_quantizer: PARAMS names no parameter file");
         file = $fopen(PARAMS, "r");
@@ -79,6 +82,8 @@ module citmora_quantizer #(
                 delay_rows++;
             end else if (key == "settle") begin
                 settle_fraction = first;
+            end else if (key == "node") begin
+                node_fraction = first;
             end else begin
                 $fatal(1, "citmora_quantizer: unknown key %s in %s", key, PARAMS);
             end
@@ -88,6 +93,8 @@ module citmora_quantizer #(
             if (threshold[k] > 1.0e29) $fatal(1, "citmora_quantizer: threshold %0d missing in %s", k, PARAMS);
         if (hold_rows < 1 || delay_rows < 2 || settle_fraction < 0.0 || settle_fraction >= 1.0)
             $fatal(1, "citmora_quantizer: %s needs a hold row, two delay rows and a settle fraction in [0, 1)", PARAMS);
+        if (node_fraction <= -1.0 || node_fraction >= 1.0)
+            $fatal(1, "citmora_quantizer: %s needs a summing-node fraction in (-1, 1)", PARAMS);
         for (int row = 1; row < hold_rows; row++)
             if (hold_input[row] <= hold_input[row-1]) $fatal(1, "citmora_quantizer: hold rows out of order");
         for (int row = 1; row < delay_rows; row++)
@@ -129,17 +136,21 @@ module citmora_quantizer #(
                *(x - $ln(delay_overdrive[row-1]))/($ln(delay_overdrive[row]) - $ln(delay_overdrive[row-1]));
     endfunction
 
-    // MEMORY
-    // The track phase leaves settle_fraction of the previous step unsettled.
+    // MEMORY AND SUMMING NODES
+    // The track phase leaves settle_fraction of the previous step in the copy. At the
+    // latch release the summing nodes still hold node_fraction of what they held in the
+    // previous conversion, so the two fractions settle in cascade.
     initial begin
         tracked = 0.0;
         held = 0.0;
+        seen = 0.0;
         conversion = 0;
     end
 
     always @(negedge phi1) begin
         tracked = iin + settle_fraction*(tracked - iin);
         held = tracked + hold_error_at(tracked);
+        seen = held + node_fraction*(seen - held);
         conversion++;
     end
 
@@ -161,7 +172,7 @@ module citmora_quantizer #(
         initial decided[k] = -1;
 
         always @(posedge phi2) begin
-            overdrive = held - threshold[k];
+            overdrive = seen - threshold[k];
             decision[k] <= #(delay_at(overdrive > 0.0 ? overdrive : -overdrive)) overdrive > 0.0;
             decided[k] <= #(delay_at(overdrive > 0.0 ? overdrive : -overdrive)) conversion;
         end
