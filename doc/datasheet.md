@@ -135,16 +135,51 @@ parameter file (PARAMS) that the model bench writes at each corner:
 - the four thresholds, from a DC sweep of the quantizer in track with the latches reset;
 - the held-current error against input, from one conversion at each of five levels;
 - the decision delay against overdrive, from one comparator at three overdrives;
-- the fraction of a full-scale step left at the end of one track phase.
+- the fraction of a full-scale step left in the copy at the end of one track phase (settle);
+- the fraction that the summing nodes add to it at the latch release (node).
 
 At phi1's fall the model holds iin plus the held-current error plus the previous value's
-unsettled fraction. Each comparator decides at phi2's rise after its delay, and a decision
-later than phi2's fall is lost. OFFSET_M12 to OFFSET_P12 shift the thresholds, and
-SIGMA_UA with SEED draws random offsets for Monte Carlo, where 0.45 to 0.57 uA matches the
-transistors' sigma. The model's transfer curve at every corner (`make linearity`,
-runs/linearity/result.txt, 2026-12-24, with parameters from the model bench's earlier
-nine hold levels and five overdrives) gives code widths of 7.84 to 8.20 uA and
-transitions within 0.30 uA of nominal.
+unsettled fraction. The comparators see that held value through the summing nodes, which
+are reset to the comparator's common-mode level while p1 is high and charge through their
+resistive load for 1.3 ns after phi1 falls before the latch is released. What the reset
+leaves of the previous conversion is modelled as a second one-pole state that settles in
+cascade with the copy, seen = held + node·(previous seen − held). Each comparator decides
+on seen at phi2's rise after its delay, and a decision later than phi2's fall is lost.
+OFFSET_M12 to OFFSET_P12 shift the thresholds, and SIGMA_UA with SEED draws random offsets
+for Monte Carlo, where 0.45 to 0.57 uA matches the transistors' sigma. The model's transfer
+curve at every corner (`make linearity`, runs/linearity/result.txt, 2026-12-24, with
+parameters from the model bench's earlier nine hold levels and five overdrives, before the
+summing nodes were modelled) gives code widths of 7.84 to 8.20 uA and transitions within
+0.30 uA of nominal.
+
+We take node from the same full-scale steps as settle, -16 to +16 uA and back. The model
+bench reads the summing-node difference of the +12 uA comparator (step up) and of the -12
+uA comparator (step down) at the latch release in the first conversion after the step,
+and refers it to the input through the gain of the same nodes between settled
+conversions at the landing level and 8 uA inside it. The fraction left there is the two
+fractions in cascade, 1 − (1 − settle)(1 − node). At tt on the schematic a step leaves
+0.100 in the copy and 0.096 at the release, so node is -0.005 (the run of the table below).
+The reset clears the nodes, and the memory cell sets the residue.
+
+The model bench also runs a sequence of 40 conversions with a new level every conversion,
+each level 2 uA from a threshold (tests/cases/random_levels.txt, written by
+scripts/random_levels.tcl with a fixed seed). It runs once on the whole quantizer and once
+on the model with the parameters just taken, and the row model_sequence_codes holds the
+number of registered codes that differ to at most 2. The sequence is never used to fit
+the model. At tt and ff_cold only its six 28 uA steps leave more than the 2 uA margin
+unsettled, so both give a wrong code after each of them. At ss_cold the +12 and -12 uA
+thresholds sit about 0.4 uA inside nominal, and neither gives a wrong code, though the
+28 uA steps leave less than 0.15 uA to spare. The table
+comes from `signoff sim signoff/citmora.toml model --corner C --schematic`, one corner at
+a time, on the code of commit 8346ce0 (schematic cells, as the drawn cell was being redrawn).
+
+| Corner | settle | node | Codes that differ | Wrong codes, transistors and model |
+|---|---|---|---|---|
+| tt | 0.100 | -0.005 | 0 of 40 | 6 (conversions 1, 26, 27, 33, 34, 35) |
+| ss_cold | 0.088 | -0.005 | 0 of 40 | 0 |
+| ff_cold | 0.081 | -0.004 | 0 of 40 | 6 (the same conversions) |
+
+ss_hot was not run.
 
 ## Noise and power
 

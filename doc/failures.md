@@ -257,6 +257,13 @@ the log of the overdrive was -148 ns per e-fold, so below 0.03 uA the model's de
 came after phi2 fell and were lost. Overdrives are now kept to three digits, and both
 trials of a pair give one row, the slower. The model then agreed within 0.07 uA at tt.
 
+## Model bench on the schematic
+The model bench's transistor threshold search stopped at its first operating point when
+run with --schematic ("Transient op failed, timestep too small", a singular matrix at
+xq.xcell.xcomp_qa). Its guide for the drawn comparator named that comparator's latch
+nodes as in the extraction, so on the schematic the guide's source hung on a node of its
+own. The bench now takes the schematic names when the netlist holds the schematic cell.
+
 ## Encoder flow
 - The first run of flow/run_flow.tcl stopped with PDN-0185: the automatic core was too
   narrow for the platform's TopMetal1 supply straps. The core is now fixed at 60.48 um
