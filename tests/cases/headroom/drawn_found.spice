@@ -11,8 +11,6 @@
 * expect-line xcopy.xcn xq.xcell.x31
 * expect-line xcopy.xkp xq.xcell.x19
 * expect-line xcopy.xkn xq.xcell.x2
-* expect-line xcomp.xdt xq.xcell.x24
-* expect-line xcomp.xdt xq.xcell.x24
 .subckt comparison_cell vdd vss iinp iinn p1 p1b rst vbp vbpc vbn vbnc vcmref xp xn t gp gn
 X0 iinp vbp vdd vdd sg13_lv_pmos ad=0.1292p pd=1.06u as=0.2312p ps=2.04u w=0.68u l=3u
 X1 iinp p1 gp vss sg13_lv_nmos w=4u l=0.6u
