@@ -125,7 +125,7 @@ runs/%/result.txt:
 
 # CROSSINGS of the specification's ranges, recorded outside CI
 CROSSINGS := ss_cold_hv ff_hot_lv sf_cold sf_hot fs_cold fs_hot ss_hot_bcs ss_cold_bcs ff_cold_wcs
-CROSSING_BENCHES := steps cmfb startup headroom hold
+CROSSING_BENCHES := steps cmfb startup headroom hold cell_hold cell_steps
 CROSSING_LINES := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=$(RUNDIR)/crossings/$(crossing).%.txt))
 
 # Two simulations at a time by default, for a shared machine; CROSSING_JOBS=8 uses
@@ -144,10 +144,12 @@ runs/crossings/result.txt: $(CROSSING_LINES)
 
 # One line for each crossing and bench, with signoff's verdict on each row of the bench.
 # A run that fails still gets its line, so the sim's own exit status is not used.
-$(RUNDIR)/crossings/%.txt: runs/crossings/crossings.toml
+# The drawn cell's benches (cell_*) come from its own configuration.
+$(RUNDIR)/crossings/%.txt: runs/crossings/crossings.toml runs/crossings/cell_crossings.toml runs/crossings/corners.toml
 	@mkdir -p $(@D)
 	@set -- $(subst ., ,$*); \
-	signoff sim runs/crossings/crossings.toml $$2 --corner $$1 --samples 0 -j 1 \
+	case $$2 in cell_*) config=runs/crossings/cell_crossings.toml ;; *) config=runs/crossings/crossings.toml ;; esac; \
+	signoff sim $$config $$2 --corner $$1 --samples 0 -j 1 \
 		--out $(RUNDIR)/crossings/$* > $(RUNDIR)/crossings/$*.log 2>&1; \
 	rows=$$(awk '/^row /{sub(/^row /, ""); printf "%s%s", (n++ ? " | " : ""), $$0}' \
 		$(RUNDIR)/crossings/$*.log); \
