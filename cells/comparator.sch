@@ -18,10 +18,10 @@ T {shorts xp to xn once t or tb rises, so the
 nodes of a decided comparator stop swinging
 and the copies keep their headroom} 300 80 0 0 0.2 0.2 {}
 T {same, on tb} 300 350 0 0 0.2 0.2 {}
-T {85 kOhm to c: 8 to 9 mV per uA at the
-latch's release at tt; a lower value
-refers the latch's offset to the input
-at a higher current} 680 80 0 0 0.2 0.2 {}
+T {85 kOhm to c gives 6 to 7 mV per uA
+of input at the latch's release at tt.
+A lower value refers the latch's offset
+to the input at a higher current} 680 80 0 0 0.2 0.2 {}
 T {same} 680 350 0 0 0.2 0.2 {}
 T {shorts xp to xn while p1 is high, so
 no difference is left from the last
@@ -50,19 +50,18 @@ T {output inverter} 2340 80 0 0 0.2 0.2 {}
 T {output inverter} 2340 350 0 0 0.2 0.2 {}
 T {balancing load on qb} 2340 620 0 0 0.2 0.2 {}
 T {balancing load on qb} 2340 890 0 0 0.2 0.2 {}
-T {opens the tail once t or tb rises: a
+T {opens the tail once t or tb rises. A
 decided latch has no path to vdd, so the
 tail pulled da, db and tl to ground and
 the input pair's gates drew charge off
 xp and xn (hold error 0.32 uA at ff_cold)} 2680 80 0 0 0.2 0.2 {}
-T {nor of t and tb for the tail switch,
-minimum size} 2680 350 0 0 0.2 0.2 {}
+T {nor of t and tb for the tail switch} 2680 350 0 0 0.2 0.2 {}
 T {nor, series pmos} 2680 620 0 0 0.2 0.2 {}
 T {nor, pull-downs} 2680 890 0 0 0.2 0.2 {}
 T {nor, pull-down on tb} 2680 1160 0 0 0.2 0.2 {}
-T {half-size dummy on xp: its channel equals
-the half of sp's and eq's channels that
-lands on xp when p1 falls (1.5 um x 0.5 um)} 3020 80 0 0 0.2 0.2 {}
+T {half-size dummy on xp, whose channel
+equals the halves of sp's and eq's
+channels that land on xp when p1 falls} 3020 80 0 0 0.2 0.2 {}
 T {same on xn} 3020 350 0 0 0.2 0.2 {}
 T {local inverse of p1 for the dummies, so
 they turn on one gate delay after the
