@@ -33,9 +33,9 @@ T {replica inverter} -40 890 0 0 0.2 0.2 {}
 T {enable inverter} 1320 80 0 0 0.2 0.2 {}
 T {enable inverter} 1320 350 0 0 0.2 0.2 {}
 T {biased in reset too, so the input
-pair takes no charge from xp, xn
-at release; 24 um for a decision
-within 2.5 ns at ss_hot when drawn} 1320 620 0 0 0.2 0.2 {}
+pair takes no charge from xp, xn at
+release. 24 um sets the current the
+latch regenerates with} 1320 620 0 0 0.2 0.2 {}
 T {input pair, 4 um2 for offset} 1320 890 0 0 0.2 0.2 {}
 T {input pair} 1320 1160 0 0 0.2 0.2 {}
 T {cross-coupled latch} 1660 80 0 0 0.2 0.2 {}
