@@ -145,31 +145,30 @@ set mem_w 2.8    ;# one of two fingers of Mp or Mn
 set mem_l 2.7
 set copy_w 2.8
 set copy_l 2.7
-set casc_w 4
-set casc_l 0.3
+set casc_w 4     ;# one of two fingers of kp or kn, their drain in the middle
+set casc_l 0.6
 
 set memory_width [width nmos $mem_l 4]
 set copy_width [width nmos $copy_l 1]
-set casc_width [width nmos $casc_l 1]
+set casc_width [width nmos $casc_l 2]
 set x_copy [expr {-$memory_width / 2 - $gap - $copy_width}]
 set x_casc [expr {$x_copy - $gap - $casc_width}]
 fet mem nmos $mem_w $mem_l 4 [expr {-$memory_width / 2}] 0 up 0
 fet cp nmos $copy_w $copy_l 1 $x_copy 0
 fet cn nmos $copy_w $copy_l 1 [expr {-$x_copy - $copy_width}] 0
-fet kp nmos $casc_w $casc_l 1 $x_casc 0
-fet kn nmos $casc_w $casc_l 1 [expr {-$x_casc - $casc_width}] 0
+fet kp nmos $casc_w $casc_l 2 $x_casc 0
+fet kn nmos $casc_w $casc_l 2 [expr {-$x_casc - $casc_width}] 0
 
 # drains and sources below the row
 set y_cp -0.4
 set y_iinp [expr {$y_cp - $pitch}]   ;# iinp and iinn run the same length
 set y_iinn [expr {$y_iinp - $pitch}]
 set y_mtap [expr {$y_iinn - 0.7}]
-drop cp 0 $y_cp
-drop kp 1 $y_cp
-hwire metal2 $y_cp [sd kp 1] [sd cp 0]
-drop cn 1 $y_cp
-drop kn 0 $y_cp
-hwire metal2 $y_cp [sd kn 0] [sd cn 1]
+foreach {name k} {cp 0 kp 0 kp 2 cn 1 kn 0 kn 2} {
+    drop $name $k $y_cp
+}
+hwire metal2 $y_cp [sd kp 0] [sd cp 0]
+hwire metal2 $y_cp [sd kn 2] [sd cn 1]
 drop mem 0 $y_iinp
 drop mem 4 $y_iinp
 hwire metal2 $y_iinp $x_iinp [sd mem 4]
@@ -407,35 +406,43 @@ rect metal4 [expr {$x_vcz - 0.3}] [expr {$y_island - 0.3}] [expr {$x_vcz + 0.3}]
 via $x_vcz $y_island via3 via4
 vwire metal3 $x_vcz $y_island $y_tail
 
-# COMPARATOR, below the copy: its common-mode resistors, preamplifier nmos with
-# gates up, preamplifier pmos and latch pmos with gates toward the well tap
-# between them, and latch nmos with gates down. The xp half is on the left and
-# the xn half is its mirror image. Each table starts with its middle device and
-# goes on with the right half, middle out: name w l fingers gate stripes.
-set preamp_n {
-    dt 12   2    2 vbn  {sn vss sn}
-    dn 5    0.5  2 xn   {sn on sn}
-    kn 4    0.5  1 onb  {xp xn}
-    i2 0.5  0.13 1 on   {vss onb}
+# COMPARATOR, below the copy, the xp half on the left and the xn half its mirror
+# image: the common-mode resistors; the summing-node devices with gates up; the
+# input pair, its tail switch and its tail with gates up, over a substrate tap;
+# and the latch and its logic in columns, each an nmos with gates down over a
+# pmos with gates up on the same gates, so that their gate tabs meet on one
+# track. Each table starts with its middle device and goes on with the right
+# half, middle out: name w l fingers gates stripes. A device with a gate for
+# each finger has its gates apart; a stripe - is left unwired.
+set summing {
+    eq 2   0.5 1 p1   {xp xn}
+    da 1   0.5 1 t    {xn xp}
+    sn 1   0.5 1 p1   {xn c}
+    yn 1.5 0.5 1 p1bl {xn xn}
 }
-set preamp_p {
-    cdp 3    1    2 c    {vdd c vdd}
-    i1  0.7  0.13 1 on   {vdd onb}
+# a1 (gate xn) and a2 (gate xp) of four fingers each in common centroid; ks and
+# the tail t in two halves
+set input {
+    a  2 0.5  8 {xn xn xp xp xp xp xn xn} {tl da tl db tl db tl da tl}
+    ks 2 0.13 1 ken {tl tk}
+    lt 6 2    2 vbn {vss tk vss}
 }
-set latch_p {
-    e1 1   0.13 1 rst {vdd en}
-    pl 1   0.13 1 qb  {vdd qa}
-    pr 0.5 0.13 1 en  {qa vdd}
-    pd 0.5 0.13 1 en  {vdd da}
-    po 1   0.13 1 qa  {vdd t}
+# columns: name, nmos and pmos (w l fingers gates stripes, or -); the nor n1 to
+# n4 in the middle
+set columns {
+    nor {0.5 0.13 2 {tb t} {vss ken vss}} {1 0.13 2 {tb t} {ken - vdd}}
+    l   {1 0.3 1 qb {da qa}}              {1 0.13 1 qb {vdd qa}}
+    r1  -                                 {0.5 0.13 1 en {qa vdd}}
+    r3  -                                 {0.5 0.13 1 en {vdd da}}
+    o   {0.5 0.13 1 qa {vss t}}           {1 0.13 1 qa {vdd t}}
 }
-set latch_n {
-    lt 12  2    2 vbn {vss tl vss}
-    la 4   0.5  1 xn  {tl da}
-    ll 0.5 0.13 1 qb  {da qa}
-    lo 0.5 0.13 1 qa  {vss t}
+# and beyond them, as drawn: name, side, nmos, pmos
+set ends {
+    e   1  {0.5 0.13 1 rst {vss en}} {1 0.13 1 rst {vdd en}}
+    i   -1 {1 0.13 1 p1 {p1bl vss}}  {2 0.13 1 p1 {p1bl vdd}}
+    rep -1 {0.4 1 1 c {c vss}}       {3 1 2 c {c vdd c}}
 }
-set mirror {xn xp xp xn on op op on onb opb opb onb da db db da qa qb qb qa t tb tb t}
+set mirror {xn xp xp xn da db db da qa qb qb qa t tb tb t}
 
 proc flip {nets} {
     lmap net $nets {expr {[dict exists $::mirror $net] ? [dict get $::mirror $net] : $net}}
@@ -446,180 +453,223 @@ proc level {channel i} {
 }
 
 proc tallest {table} {
-    tcl::mathfunc::max {*}[lmap {name w l nf gate stripes} $table {set w}]
+    tcl::mathfunc::max {*}[lmap {name w l nf gates stripes} $table {set w}]
 }
 
-# common-mode resistors, xp to xn through c
+proc device {name type w l nf x y dir gates stripes gate_channel channel} {
+    fet $name $type $w $l $nf $x $y $dir [expr {[llength $gates] == 1}]
+    lappend ::terminals $name $gates $gate_channel $stripes $channel
+}
+
+# A row mirrored about x = 0, its right half from hole at the least. Its devices
+# stand on y, or with top 1 hang from the top of the tallest. Returns its edge.
+proc row {type dir table y gap gate_channel channel {hole 0} {top 0}} {
+    set height [tallest $table]
+    set half [lassign $table name w l nf gates stripes]
+    set x [expr {[width $type $l $nf] / 2}]
+    device $name $type $w $l $nf [expr {-$x}] [expr {$top ? $y + $height - $w : $y}] \
+        $dir $gates $stripes $gate_channel $channel
+    set x [expr {max($x + $gap, $hole)}]
+    foreach {name w l nf gates stripes} $half {
+        set cell_width [width $type $l $nf]
+        set y_cell [expr {$top ? $y + $height - $w : $y}]
+        device ${name}_r $type $w $l $nf $x $y_cell $dir $gates $stripes $gate_channel $channel
+        device ${name}_l $type $w $l $nf [expr {-$x - $cell_width}] $y_cell $dir \
+            [flip [lreverse $gates]] [flip [lreverse $stripes]] $gate_channel $channel
+        set x [expr {$x + $cell_width + $gap}]
+    }
+    expr {$x - $gap}
+}
+
+proc spec_width {type spec} {
+    if {$spec eq "-"} {return 0}
+    lassign $spec w l nf
+    width $type $l $nf
+}
+
+# A column centred on x; its pmos hang from the top of the tallest
+proc column {name n p x suffix flipped} {
+    foreach type {nmos pmos} spec [list $n $p] dir {down up} channel {M3 M4} {
+        if {$spec eq "-"} continue
+        lassign $spec w l nf gates stripes
+        if {$flipped} {
+            set gates [flip [lreverse $gates]]
+            set stripes [flip [lreverse $stripes]]
+        }
+        set y [expr {$type eq "nmos" ? $::y_latn : $::y_latp + $::tall_p - $w}]
+        device ${name}_[string index $type 0]$suffix $type $w $l $nf \
+            [expr {$x - [width $type $l $nf] / 2}] $y $dir $gates $stripes B $channel
+    }
+}
+
+# common-mode resistors rcp and rcn side by side, xp to xn through c
 set cm_w 0.5
-set cm_l 85
+set cm_l 170
 set cm_segments 10   ;# in each resistor, even so that c is on top
 
 set y_rhead [expr {$y_mtap - 1.2}]
 set y_rc [expr {$y_rhead - double($cm_l) / $cm_segments - 0.67}]
 lassign [chain rc $cm_w $cm_l $cm_segments 0 $y_rc] x_rhead
-# The rows below start 20 um under the heads, where they were drawn for the
-# 23 um strips of the earlier clamp loads; the 9.5 um strips of today's loads
-# would allow them higher, which has not been tried.
-set y_ptap1 [expr {$y_rhead - 20.0 - 0.67 - 0.8}]
+set y_ptap1 [expr {$y_rc - 1.0}]
 
 # rows from the top; each channel's levels are 0.6 um apart
-set first(T) [expr {$y_ptap1 - 0.75}]
-set y_pren [expr {[level T 4] - 0.95 - [tallest $preamp_n]}]
-set first(M1) [expr {$y_pren - 0.45}]
-set y_prep [expr {[level M1 9] - 0.75 - [tallest $preamp_p]}]
-set first(B1) [expr {$y_prep - 0.45}]
-set y_latp [expr {[level B1 7] - 1.1 - [tallest $latch_p]}]
-set first(M2) [expr {$y_latp - 0.2}]
-set y_latn [expr {[level M2 6] - 0.75 - [tallest $latch_n]}]
-set first(B2) [expr {$y_latn - 0.45}]
-set y_ptap2 [expr {[level B2 6] - 0.75}]
-
-# devices, with the terminals each one puts in its channels
-set terminals {}
-foreach {row type gates table gap gate_channel channel} [list \
-    pren nmos up $preamp_n 0.7 T M1  prep pmos down $preamp_p 0.3 B1 M1 \
-    latp pmos up $latch_p 0.3 B1 M2  latn nmos down $latch_n 0.7 B2 M2] {
-    set y [set y_$row]
-    set half [lassign $table name w l nf gate stripes]
-    set x [expr {[width $type $l $nf] / 2}]
-    fet $name $type $w $l $nf [expr {-$x}] $y $gates
-    lappend terminals $name $gate $gate_channel $stripes $channel
-    foreach {name w l nf gate stripes} $half {
-        set x [expr {$x + $gap}]
-        set cell_width [width $type $l $nf]
-        fet ${name}_r $type $w $l $nf $x $y $gates
-        fet ${name}_l $type $w $l $nf [expr {-$x - $cell_width}] $y $gates
-        lappend terminals ${name}_r $gate $gate_channel $stripes $channel
-        lappend terminals ${name}_l [flip $gate] $gate_channel [flip [lreverse $stripes]] $channel
-        set x [expr {$x + $cell_width}]
-    }
-    set x_$row $x
+set specs(nmos) {}
+set specs(pmos) {}
+foreach {name n p} $columns {
+    lappend specs(nmos) $n
+    lappend specs(pmos) $p
 }
-fet cdn nmos 0.4 1 1 [expr {-$x_pren - 0.7 - [width nmos 1 1]}] $y_pren
-fet e2 nmos 0.5 0.13 1 [expr {$x_latn + 0.7}] $y_latn down
-lappend terminals cdn c T {c vss} M1 e2 rst B2 {vss en} M2
-
-# net: levels in channels R (resistor tops), T, M1, B1, M2, B2, and jumpers.
-# Tracks next to xp, xn, qa and qb see the same neighbours on both halves. The
-# common-mode and bias nets run equally far to either side, and c, en and rst
-# have a jumper on either side. Level 4 below the preamplifier stays empty, so
-# xn has no neighbour there that xp lacks above, and a second rst track below
-# the pmos latch row gives qa the rst neighbour that qb has. In B2, rst runs
-# between qa and qb and the quiet vbn next to xp and xn, since an rst track
-# beside them pulled their common mode down at every release; a second vbn
-# track below qb balances the one above qa.
-set x_rst [expr {$x_latn + 2.2}]
-set x_xp [sd kp 0]
-foreach {net R T M1 B1 M2 B2 jumpers} [list \
-    xp 1 1 1 - - 1 $x_xp          xn 1 1 3 - - 1 [expr {-$x_xp}] \
-    c 1 2 8 1 - - 0 \
-    vbn - 3 - - - 2 $x_vbn \
-    on - 4 7 1 - - [gate i2_r 0]  op - 4 7 1 - - [gate i2_l 0] \
-    onb - 4 6 - - - [gate kn_r 0] opb - 4 6 - - - [gate kn_l 0] \
-    sn - - 2 - - - {} \
-    qa - - - 4 3 3 [sd ll_r 1]    qb - - - 6 3 5 [sd ll_l 0] \
-    en - - - 5 4 - [sd e2 1]      rst - - - 3 - 4 $x_rst \
-    da - - - - 2 - {}             db - - - - 2 - {} \
-    t - - - - 2 - {}              tb - - - - 2 - {} \
-    tl - - - - 5 - {} \
-    vss - - 5 - 6 - $x_vss        vdd 3 - 9 - 1 - $x_vdd] {
-    set route($net) [dict create R $R T $T M1 $M1 B1 $B1 M2 $M2 B2 $B2 jumpers $jumpers]
+foreach {name side n p} $ends {
+    lappend specs(nmos) $n
+    lappend specs(pmos) $p
 }
+set tall_n [tcl::mathfunc::max {*}[lmap spec $specs(nmos) {expr {$spec eq "-" ? 0 : [lindex $spec 0]}}]]
+set tall_p [tcl::mathfunc::max {*}[lmap spec $specs(pmos) {expr {$spec eq "-" ? 0 : [lindex $spec 0]}}]]
+
 set first(R) $y_rhead
+set first(T) [expr {$y_ptap1 - 0.75}]
+set y_sum [expr {[level T 3] - 0.95 - [tallest $summing]}]
+set first(M1) [expr {$y_sum - 0.45}]
+set y_input [expr {[level M1 6] - 0.95 - [tallest $input]}]
+set first(M2) [expr {$y_input - 0.45}]
+set y_ptap2 [level M2 5]
+set first(M3) [expr {$y_ptap2 - 0.75}]
+set y_latn [expr {[level M3 8] - 0.75 - $tall_n}]
+set first(B) [expr {$y_latn - 0.45}]
+set y_latp [expr {[level B 8] - 1.1 - $tall_p}]
+set first(M4) [expr {$y_latp - 0.2}]
+set y_ntap [level M4 8]
+
+# devices. The summing row keeps its xp stripes clear of the pair's outer (xn)
+# gate tabs, which reach higher in M1 than its xn stripes do.
+set terminals {}
+set pair_width [width nmos [lindex $input 2] [lindex $input 3]]
+set x_sum [row nmos up $summing $y_sum 0.7 T M1 [expr {$pair_width / 2}]]
+set x_input [row nmos up $input $y_input 0.7 M1 M2 0 1]
+set edge(nmos) 0
+set edge(pmos) 0
+foreach {name n p} $columns {
+    set wn [spec_width nmos $n]
+    set wp [spec_width pmos $p]
+    if {$name eq [lindex $columns 0]} {
+        set x 0
+        column $name $n $p 0 "" 0
+    } else {
+        set x [expr {max($wn ? $edge(nmos) + 0.7 + $wn / 2 : 0, $edge(pmos) + 0.3 + $wp / 2)}]
+        column $name $n $p $x _r 0
+        column $name $n $p [expr {-$x}] _l 1
+    }
+    foreach type {nmos pmos} w [list $wn $wp] {
+        if {$w} {set edge($type) [expr {$x + $w / 2}]}
+    }
+}
+foreach side {1 -1} {
+    set edge(nmos,$side) $edge(nmos)
+    set edge(pmos,$side) $edge(pmos)
+}
+foreach {name side n p} $ends {
+    set wn [spec_width nmos $n]
+    set wp [spec_width pmos $p]
+    set x [expr {max($edge(nmos,$side) + 0.7 + $wn / 2, $edge(pmos,$side) + 0.3 + $wp / 2)}]
+    set x_$name [expr {$side * $x}]
+    column $name $n $p [set x_$name] "" 0
+    set edge(nmos,$side) [expr {$x + $wn / 2}]
+    set edge(pmos,$side) [expr {$x + $wp / 2}]
+}
+set x_columns [tcl::mathfunc::max $edge(nmos,-1) $edge(pmos,-1) $edge(nmos,1) $edge(pmos,1)]
+
+# nets: levels in channels R (resistor tops), T, M1, M2, M3, B and M4, and the
+# Metal3 jumpers between them. The jumpers run beside the summing row, in
+# mirrored pairs 0.8 um apart inside the xp and xn ones. xp and xn run the full
+# width in M1 between two c tracks, so that every jumper crosses both, and the
+# nets of T and M1 run equally far to either side.
+set x_xp [sd kp 1]
+set x_p1 [expr {$x_vbp - 0.8}]
+set x_j [expr {-$x_xp - 0.8}]
+foreach {net R T M1 M2 M3 B M4 jumpers} [list \
+    xp   1 - 3       - - - - $x_xp \
+    xn   1 - 2       - - - - [expr {-$x_xp}] \
+    c    1 - {1 4}   - 8 1 1 0 \
+    p1   - 2 -       - - 7 - $x_p1 \
+    p1bl - 1 -       - 7 - 2 [expr {2.4 - $x_j}] \
+    t    - 3 -       - 4 3 5 $x_j \
+    tb   - 3 -       - 4 6 5 [expr {-$x_j}] \
+    ken  - - 5       - 5 - 4 [expr {$x_j - 2.4}] \
+    vbn  - - 6       - - - - $x_vbn \
+    tk   - - -       1 - - - {} \
+    da   - - -       2 3 - 6 [expr {$x_j - 0.8}] \
+    tl   - - -       3 - - - {} \
+    db   - - -       4 3 - 6 [expr {0.8 - $x_j}] \
+    vss  - - -       5 1 - - $x_vss \
+    qa   - - -       - 2 4 7 [expr {$x_j - 1.6}] \
+    qb   - - -       - 2 5 7 [expr {1.6 - $x_j}] \
+    en   - - -       - 6 8 3 $x_e \
+    rst  - - -       - - 2 - {} \
+    vdd  - - -       - - - 8 $x_vdd] {
+    set route($net) [dict create R $R T $T M1 $M1 M2 $M2 M3 $M3 B $B M4 $M4 jumpers $jumpers]
+}
 set span(xp,R) [list $x_rhead]
 set span(xn,R) [list [expr {-$x_rhead}]]
 set span(c,R) 0
-drop kp 0 $y_rhead
+set span(xp,M1) [list [expr {-$x_xp}]]
+set span(xn,M1) [list $x_xp]
+set span(c,M1) [list $x_xp [expr {-$x_xp}]]
+drop kp 1 $y_rhead
 drop kn 1 $y_rhead
 via $x_rhead $y_rhead via1
 via [expr {-$x_rhead}] $y_rhead via1
 via 0 $y_rhead via1
 
-# CLAMP LOADS AND COMPENSATION. The loads lp, ln run from vdd at the top of the
-# outer columns down to op and on at the T channel, and the nulling resistors
-# zp, zn go on below to the Miller capacitors. The capacitors sit over the pmos
-# rows, where no xp or xn track runs under their bottom plates.
-set load_l 9.5      ;# five strips, 47.5 um
-set null_l 10       ;# five strips, 50 um
-set x_column 13.1   ;# inner strips, clear of the xp and xn trunks
-set x_stack 14.2    ;# mzp and mzn go up to Metal4 here
-set cap_side 5.1
-
-set x_outer [expr {$x_column + 4 * ($cm_w + 0.48)}]
-set y_null [expr {[level T 4] - 0.6 - $null_l - 0.67}]
-foreach side {-1 1} half {p n} clamp {kn_l kn_r} out {op on} {
-    set x_in [expr {$side * $x_column}]
-    set x_out [expr {$side * $x_outer}]
-    lassign [meander l$half $cm_w $load_l 5 $x_in $side [expr {[level T 3] - 0.19}] 1] y_foot y_head
-    lassign [meander z$half $cm_w $null_l 5 $x_in $side $y_null 0] y_mz y_out
-    vwire metal1 $x_in $y_foot $y_out 0.26
-    via $x_in [level T 4] via1
-    lappend span($out,T) $x_in
-    vwire metal1 $x_out $y_head [level R 3] 0.26
-    via $x_out [level R 3] via1
-    lappend span(vdd,R) $x_out
-
-    # capacitor, its top plate reached through a Metal5 island beside it
-    set x_cap [expr {$side * (7.15 - ($cap_side + 1.2) / 2)}]   ;# outer edge over the clamp gate
-    set x_island [expr {$side * ([gate i2_r 0] + 0.75)}]   ;# beyond the op and on jumpers
-    set x_stack_side [expr {$side * $x_stack}]
-    box values 0 0 0 0
-    magic::gencell sg13g2::cap_cmim m$half {*}[dict merge [sg13g2::cap_cmim_defaults] \
-        [list w $cap_side l $cap_side]]
-    select cell m$half
-    move to [expr {$x_cap - ($cap_side + 1.2) / 2}] [expr {$y_mz - ($cap_side + 1.2) / 2}]
-    select clear
-    via $x_out $y_mz via1
-    hwire metal2 $y_mz $x_out $x_stack_side
-    via $x_stack_side $y_mz via2 via3
-    hwire metal4 $y_mz $x_stack_side $x_island
-    via $x_island $y_mz via4
-    rect metal5 [expr {$x_island - 0.5}] [expr {$y_mz - 0.5}] [expr {$x_island + 0.5}] [expr {$y_mz + 0.5}]
-    rect via5 [expr {$x_island - 0.31}] [expr {$y_mz - 0.31}] [expr {$x_island + 0.31}] [expr {$y_mz + 0.31}]
-    rect metal6 [expr {$x_island + $side * 0.82}] [expr {$y_mz - 0.82}] $x_cap [expr {$y_mz + 0.82}]
-
-    # bottom plate down to the clamp gate's jumper, in the plate's margin clear of the MIM
-    set y_plate [expr {$y_mz + ($cap_side + 1.2) / 2 - 0.3}]
-    vwire metal3 [gate $clamp 0] [level M1 6] $y_plate
-    via [gate $clamp 0] $y_plate via3 via4
-}
-
-foreach {name gate gate_channel stripes channel} $terminals {
-    tab $name 0 [level $gate_channel [dict get $route($gate) $gate_channel]]
-    lappend span($gate,$gate_channel) [gate $name 0]
+foreach {name gates gate_channel stripes channel} $terminals {
+    set f 0
+    foreach net $gates {
+        tab $name $f [level $gate_channel [lindex [dict get $route($net) $gate_channel] 0]]
+        lappend span($net,$gate_channel) [gate $name $f]
+        incr f
+    }
     set k 0
     foreach net $stripes {
-        drop $name $k [level $channel [dict get $route($net) $channel]]
-        lappend span($net,$channel) [sd $name $k]
+        if {$net ne "-"} {
+            drop $name $k [level $channel [lindex [dict get $route($net) $channel] 0]]
+            lappend span($net,$channel) [sd $name $k]
+        }
         incr k
     }
 }
 
 # tracks, and the jumpers between channels
+proc xs {net channel} {
+    set xs [dict get $::route($net) jumpers]
+    if {[info exists ::span($net,$channel)]} {
+        lappend xs {*}$::span($net,$channel)
+    }
+    return $xs
+}
 foreach net [array names route] {
     set jumpers [dict get $route($net) jumpers]
-    if {$net in {c en rst}} {
-        set jumpers [lsort -unique -real [concat $jumpers [lmap x $jumpers {expr {-$x}}]]]
-    }
     set used {}
-    foreach channel {R T M1 B1 M2 B2} {
-        set i [dict get $route($net) $channel]
-        if {$i eq "-"} continue
-        set y [level $channel $i]
-        lappend used $y
-        set xs [concat $span($net,$channel) $jumpers]
-        if {$net in {c en rst vbn}} {
-            set xs [concat $xs [lmap x $xs {expr {-$x}}]]
+    foreach channel {R T M1 M2 M3 B M4} {
+        set levels [dict get $route($net) $channel]
+        if {$levels eq "-"} continue
+        set xs [xs $net $channel]
+        if {[dict exists $mirror $net]} {
+            lappend xs {*}[lmap x [xs [dict get $mirror $net] $channel] {expr {-$x}}]
+        } elseif {$channel in {R T M1} && $net ni {vss vdd}} {
+            lappend xs {*}[lmap x $xs {expr {-$x}}]
         }
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
-        if {$x2 - $x1 < 0.2} {
-            rect metal2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x1 + 0.2}] [expr {$y + 0.2}]
-        } else {
-            hwire metal2 $y $x1 $x2
-        }
-        foreach x $jumpers {
-            via $x $y via2
+        foreach i $levels {
+            set y [level $channel $i]
+            lappend used $y
+            if {$x2 - $x1 < 0.2} {
+                rect metal2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x1 + 0.2}] [expr {$y + 0.2}]
+            } else {
+                hwire metal2 $y $x1 $x2
+            }
+            foreach x $jumpers {
+                via $x $y via2
+            }
         }
     }
     if {[llength $used] > 1 && $net ni {vss vdd vbn}} {
@@ -628,36 +678,27 @@ foreach net [array names route] {
         }
     }
 }
-hwire metal2 [level B1 7] [expr {-$x_rst}] $x_rst
-# and a second vbn track below the nmos latch row gives qb the vbn neighbour
-# that qa has
-hwire metal2 [level B2 6] [expr {-$x_vbn}] $x_vbn
-foreach x [list $x_vbn [expr {-$x_vbn}]] {
-    via $x [level B2 6] via2
-    vwire metal3 $x [level B2 2] [level B2 6]
-}
-foreach x [list $x_rst [expr {-$x_rst}]] {
-    via $x [level B1 7] via2
-    vwire metal3 $x [level B1 3] [level B2 4]
-}
+# p1 from the memory cell's switches
+hwire metal2 $y_p1 $x_p1 [gate ddp 0]
+via $x_p1 $y_p1 via2
+vwire metal3 $x_p1 $y_p1 [level T 2]
 
-# taps: substrate above and below, well tap between the pmos rows
-tap [expr {-$x_pren}] $x_pren $y_ptap1
-tap [expr {-$x_latn}] $x_latn $y_ptap2
-set x_well [expr {max($x_prep, $x_latp) + 0.3}]
-rect nwell [expr {-$x_well}] $y_latp $x_well [expr {$y_prep + [tallest $preamp_p] + 0.68}]
-tap [expr {0.3 - $x_well}] [expr {$x_well - 0.3}] [level B1 2] nsd nsc
-foreach {y x_end x_trunk} [list $y_ptap1 [expr {-$x_pren}] $x_vss $y_ptap2 [expr {-$x_latn}] $x_vss \
-        [level B1 2] [expr {$x_well - 0.3}] $x_vdd] {
-    hwire metal1 $y $x_end $x_trunk
-    via $x_trunk $y via1 via2
-}
+# taps: substrate above the summing row and below the input row, well tap below
+# the pmos
+tap [expr {-$x_sum}] $x_sum $y_ptap1
+hwire metal1 $y_ptap1 [expr {-$x_sum}] $x_vss
+via $x_vss $y_ptap1 via1 via2
+set x_ptap2 [expr {max($x_input, $x_columns)}]
+tap [expr {-$x_ptap2}] $x_ptap2 $y_ptap2
+set x_well [expr {$x_columns + 0.3}]
+rect nwell [expr {-$x_well}] [expr {$y_ntap - 0.6}] $x_well [expr {$y_latp + $tall_p + 0.68}]
+tap [expr {0.3 - $x_well}] [expr {$x_well - 0.3}] $y_ntap nsd nsc
 
 # SUPPLY, BIAS AND INPUT TRUNKS
-vwire metal3 $x_vss $y_ptap2 $y_ovss
-vwire metal3 $x_vdd [level M2 1] $y_otatap
+vwire metal3 $x_vss [level M3 1] $y_ovss
+vwire metal3 $x_vdd $y_ntap $y_otatap
 vwire metal3 $x_vbp [lindex $rows_vbp 0] [lindex $rows_vbp end]
-vwire metal3 $x_vbn [level B2 2] $y_vbn
+vwire metal3 $x_vbn [level M1 6] $y_vbn
 vwire metal3 $x_iinp $y_iinp $y_top
 vwire metal3 $x_iinn $y_iinn $y_top
 via $x_vbn $y_vbn via2
@@ -686,8 +727,8 @@ pin gp metal2 0 $y_gp
 pin gn metal2 0 $y_gn
 pin xp metal3 $x_xp [level T 1]
 pin xn metal3 [expr {-$x_xp}] [level T 1]
-pin t metal2 [sd lo_r 1] [level M2 2]
-pin rst metal3 $x_rst [level B2 2]
+pin t metal2 $x_j [level B 3]
+pin rst metal2 $x_e [level B 2]
 
 # WRITE
 select top cell
