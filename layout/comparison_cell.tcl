@@ -421,11 +421,13 @@ set summing {
     yn 1.5 0.5 1 p1bl {xn xn}
 }
 # a1 (gate xn) and a2 (gate xp) of four fingers each in common centroid; ks and
-# the tail t in two halves
+# the tail t in two halves. The tail's fingers are 12 um: in fingers of 6 um the
+# model gives it 30% less current than the schematic's single 24 um finger, and
+# the latch resolved later still (doc/failures.md).
 set input {
-    a  2 0.5  8 {xn xn xp xp xp xp xn xn} {tl da tl db tl db tl da tl}
-    ks 2 0.13 1 ken {tl tk}
-    lt 6 2    2 vbn {vss tk vss}
+    a  2  0.5  8 {xn xn xp xp xp xp xn xn} {tl da tl db tl db tl da tl}
+    ks 2  0.13 1 ken {tl tk}
+    lt 12 2    1 vbn {tk vss}
 }
 # columns: name, nmos and pmos (w l fingers gates stripes, or -); the nor n1 to
 # n4 in the middle
@@ -440,7 +442,7 @@ set columns {
 set ends {
     e   1  {0.5 0.13 1 rst {vss en}} {1 0.13 1 rst {vdd en}}
     i   -1 {1 0.13 1 p1 {p1bl vss}}  {2 0.13 1 p1 {p1bl vdd}}
-    rep -1 {0.4 1 1 c {c vss}}       {3 1 2 c {c vdd c}}
+    rep -1 {0.4 1 1 c {c vss}}       {2 1 3 c {c vdd c vdd}}
 }
 set mirror {xn xp xp xn da db db da qa qb qb qa t tb tb t}
 
@@ -536,7 +538,7 @@ set y_ptap2 [level M2 5]
 set first(M3) [expr {$y_ptap2 - 0.75}]
 set y_latn [expr {[level M3 8] - 0.75 - $tall_n}]
 set first(B) [expr {$y_latn - 0.45}]
-set y_latp [expr {[level B 8] - 1.1 - $tall_p}]
+set y_latp [expr {[level B 7] - 1.1 - $tall_p}]
 set first(M4) [expr {$y_latp - 0.2}]
 set y_ntap [level M4 8]
 
@@ -545,7 +547,7 @@ set y_ntap [level M4 8]
 set terminals {}
 set pair_width [width nmos [lindex $input 2] [lindex $input 3]]
 set x_sum [row nmos up $summing $y_sum 0.7 T M1 [expr {$pair_width / 2}]]
-set x_input [row nmos up $input $y_input 0.7 M1 M2 0 1]
+set x_input [row nmos up $input $y_input 0.7 M1 M2]
 set edge(nmos) 0
 set edge(pmos) 0
 foreach {name n p} $columns {
@@ -579,32 +581,35 @@ foreach {name side n p} $ends {
 set x_columns [tcl::mathfunc::max $edge(nmos,-1) $edge(pmos,-1) $edge(nmos,1) $edge(pmos,1)]
 
 # nets: levels in channels R (resistor tops), T, M1, M2, M3, B and M4, and the
-# Metal3 jumpers between them. The jumpers run beside the summing row, in
-# mirrored pairs 0.8 um apart inside the xp and xn ones. xp and xn run the full
-# width in M1 between two c tracks, so that every jumper crosses both, and the
-# nets of T and M1 run equally far to either side.
+# Metal3 jumpers between them. The latch's own nets take the levels next to its
+# rows and jump beside its column, to keep their wiring short; the others jump
+# beside the summing row, 0.8 um apart inside the xp and xn jumpers. xp and xn run the full width in M1 between two c tracks, so that
+# every jumper crosses both, and the nets of T and M1 run equally far to either
+# side.
 set x_xp [sd kp 1]
 set x_p1 [expr {$x_vbp - 0.8}]
 set x_j [expr {-$x_xp - 0.8}]
+set x_da [expr {[sd l_n_r 0] - 0.45}]
+set x_qa [expr {[sd l_n_r 1] + 0.5}]
 foreach {net R T M1 M2 M3 B M4 jumpers} [list \
     xp   1 - 3       - - - - $x_xp \
     xn   1 - 2       - - - - [expr {-$x_xp}] \
-    c    1 - {1 4}   - 8 1 1 0 \
-    p1   - 2 -       - - 7 - $x_p1 \
-    p1bl - 1 -       - 7 - 2 [expr {2.4 - $x_j}] \
-    t    - 3 -       - 4 3 5 $x_j \
-    tb   - 3 -       - 4 6 5 [expr {-$x_j}] \
+    c    1 - {1 4}   - 2 3 7 0 \
+    p1   - 2 -       - - 1 - $x_p1 \
+    p1bl - 1 -       - 3 - 6 [expr {2.4 - $x_j}] \
+    t    - 3 -       - 6 2 3 $x_j \
+    tb   - 3 -       - 6 7 3 [expr {-$x_j}] \
     ken  - - 5       - 5 - 4 [expr {$x_j - 2.4}] \
     vbn  - - 6       - - - - $x_vbn \
     tk   - - -       1 - - - {} \
-    da   - - -       2 3 - 6 [expr {$x_j - 0.8}] \
+    da   - - -       2 7 - 2 $x_da \
     tl   - - -       3 - - - {} \
-    db   - - -       4 3 - 6 [expr {0.8 - $x_j}] \
+    db   - - -       4 7 - 2 [expr {-$x_da}] \
     vss  - - -       5 1 - - $x_vss \
-    qa   - - -       - 2 4 7 [expr {$x_j - 1.6}] \
-    qb   - - -       - 2 5 7 [expr {1.6 - $x_j}] \
-    en   - - -       - 6 8 3 $x_e \
-    rst  - - -       - - 2 - {} \
+    qa   - - -       - 8 4 1 $x_qa \
+    qb   - - -       - 8 5 1 [expr {-$x_qa}] \
+    en   - - -       - 4 6 5 $x_e \
+    rst  - - -       - - 1 - {} \
     vdd  - - -       - - - 8 $x_vdd] {
     set route($net) [dict create R $R T $T M1 $M1 M2 $M2 M3 $M3 B $B M4 $M4 jumpers $jumpers]
 }
@@ -727,8 +732,8 @@ pin gp metal2 0 $y_gp
 pin gn metal2 0 $y_gn
 pin xp metal3 $x_xp [level T 1]
 pin xn metal3 [expr {-$x_xp}] [level T 1]
-pin t metal2 $x_j [level B 3]
-pin rst metal2 $x_e [level B 2]
+pin t metal2 $x_j [level B [dict get $route(t) B]]
+pin rst metal2 $x_e [level B [dict get $route(rst) B]]
 
 # WRITE
 select top cell

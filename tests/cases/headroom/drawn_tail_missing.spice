@@ -1,6 +1,6 @@
-* The drawn cell without the clamp-control tail of its comparator
+* The drawn cell without the tail of its CMFB amplifier
 * expect-fail
-* expect-text no NMOS with drain xcomp_sn, gate vbn and source vss in the drawn comparison_cell, where the schematic has xcomp.xdt
+* expect-text no NMOS with drain xcmfb_tail, gate vbn and source vss in the drawn comparison_cell, where the schematic has xcmfb.xmt
 .subckt comparison_cell vdd vss iinp iinn p1 p1b rst vbp vbpc vbn vbnc vcmref xp xn t gp gn
 X0 iinp vbp vdd vdd sg13_lv_pmos ad=0.1292p pd=1.06u as=0.2312p ps=2.04u w=0.68u l=3u
 X1 iinp p1 gp vss sg13_lv_nmos w=4u l=0.6u
@@ -19,7 +19,6 @@ X12 iinn vcmfb vdd vdd sg13_lv_pmos w=0.68u l=3u
 X13 xcomp_db xp xcomp_tl vss sg13_lv_nmos w=4u l=0.5u
 X14 iinn vbp vdd vdd sg13_lv_pmos w=0.68u l=3u
 X15 xcmfb_da vcms xcmfb_tail vss sg13_lv_nmos w=12u l=2u
-X16 vss vbn xcmfb_tail vss sg13_lv_nmos w=6u l=2u
 X17 iinp gp vss vss sg13_lv_nmos w=2.8u l=2.7u
 X18 vcmfb vcmref xcmfb_tail vss sg13_lv_nmos w=12u l=2u
 X19 xp vbnc xcopy_cp vss sg13_lv_nmos w=4u l=0.3u

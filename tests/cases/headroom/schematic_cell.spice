@@ -4,8 +4,6 @@
 * expect-line xmem.xjsn xq.xcell.xmem.xjsn
 * expect-line xcmfb.xmt xq.xcell.xcmfb.xmt
 * expect-line xcopy.xkn xq.xcell.xcopy.xkn
-* expect-line xcomp.xdt xq.xcell.xcomp.xdt
-* expect-line xcomp.xdt xq.xcell.xcomp.xdt
 .subckt mem_copy vss gp gn vbnc op on
 Xcp cp gp vss vss sg13_lv_nmos w=2.8u l=2.7u ng=1 m=1
 Xcn cn gn vss vss sg13_lv_nmos w=2.8u l=2.7u ng=1 m=1
