@@ -538,7 +538,7 @@ set y_ptap2 [level M2 5]
 set first(M3) [expr {$y_ptap2 - 0.75}]
 set y_latn [expr {[level M3 8] - 0.75 - $tall_n}]
 set first(B) [expr {$y_latn - 0.45}]
-set y_latp [expr {[level B 7] - 1.1 - $tall_p}]
+set y_latp [expr {[level B 8] - 1.1 - $tall_p}]
 set first(M4) [expr {$y_latp - 0.2}]
 set y_ntap [level M4 8]
 
@@ -583,7 +583,9 @@ set x_columns [tcl::mathfunc::max $edge(nmos,-1) $edge(pmos,-1) $edge(nmos,1) $e
 # nets: levels in channels R (resistor tops), T, M1, M2, M3, B and M4, and the
 # Metal3 jumpers between them. The latch's own nets take the levels next to its
 # rows and jump beside its column, to keep their wiring short; the others jump
-# beside the summing row, 0.8 um apart inside the xp and xn jumpers. xp and xn run the full width in M1 between two c tracks, so that
+# beside the summing row, 0.8 um apart inside the xp and xn jumpers. In B, qa
+# and qb run between two empty levels, since an en track beside qb alone kicked
+# it up at every release and the latch leaned to qa. xp and xn run the full width in M1 between two c tracks, so that
 # every jumper crosses both, and the nets of T and M1 run equally far to either
 # side.
 set x_xp [sd kp 1]
@@ -594,8 +596,8 @@ set x_qa [expr {[sd l_n_r 1] + 0.5}]
 foreach {net R T M1 M2 M3 B M4 jumpers} [list \
     xp   1 - 3       - - - - $x_xp \
     xn   1 - 2       - - - - [expr {-$x_xp}] \
-    c    1 - {1 4}   - 2 3 7 0 \
-    p1   - 2 -       - - 1 - $x_p1 \
+    c    1 - {1 4}   - 2 8 7 0 \
+    p1   - 2 -       - - 2 - $x_p1 \
     p1bl - 1 -       - 3 - 6 [expr {2.4 - $x_j}] \
     t    - 3 -       - 6 2 3 $x_j \
     tb   - 3 -       - 6 7 3 [expr {-$x_j}] \
@@ -608,8 +610,8 @@ foreach {net R T M1 M2 M3 B M4 jumpers} [list \
     vss  - - -       5 1 - - $x_vss \
     qa   - - -       - 8 4 1 $x_qa \
     qb   - - -       - 8 5 1 [expr {-$x_qa}] \
-    en   - - -       - 4 6 5 $x_e \
-    rst  - - -       - - 1 - {} \
+    en   - - -       - 4 1 5 $x_e \
+    rst  - - -       - - 7 - {} \
     vdd  - - -       - - - 8 $x_vdd] {
     set route($net) [dict create R $R T $T M1 $M1 M2 $M2 M3 $M3 B $B M4 $M4 jumpers $jumpers]
 }
@@ -659,7 +661,7 @@ foreach net [array names route] {
         set xs [xs $net $channel]
         if {[dict exists $mirror $net]} {
             lappend xs {*}[lmap x [xs [dict get $mirror $net] $channel] {expr {-$x}}]
-        } elseif {$channel in {R T M1} && $net ni {vss vdd}} {
+        } elseif {($channel in {R T M1} && $net ni {vss vdd})} {
             lappend xs {*}[lmap x $xs {expr {-$x}}]
         }
         set x1 [tcl::mathfunc::min {*}$xs]

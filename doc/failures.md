@@ -305,3 +305,34 @@ within CI's time. We shortened the benches in three steps, each measured by a cl
   response is not single-pole: the switch's on-resistance into the gate capacitance adds
   about 0.9 ns. A 4 uA step still settles to 0.59 uA within the 9.0 ns track phase, inside
   the 0.65 uA settling budget.
+
+## Drawn reset-to-c comparator decides late
+The first drawing of the comparator with summing-node reset, resistive load and tail
+switch made two wrong decisions in every run of cell_steps (all four corners, all three
+places): the latch had not resolved at the sampling instant. Two causes, found on the
+extracted netlist at tt and ss_hot, place 1:
+- The tail, drawn as four fingers of 6 um, carried about 30% less than the schematic's
+  single 24 um finger (the model: 73 against 101 uA at Vgs 0.4 V, Vds 0.31 V, tt).
+- The latch nets carried 16 fF of wiring each (qa, da), from jumpers at the cell's edge
+  running beside each other and from tracks on channel levels far from their rows.
+
+The tail is now two fingers of 12 um, as in the earlier drawing; the latch's nets jump
+beside its column and take the channel levels next to its rows, and the input row
+stands on its foot, which brought qa from 16.5 to 5.9 fF and da from 15.7 to 6.6 fF.
+tt and ff_cold then decide every step right.
+
+ss_hot and ss_cold still make two wrong decisions at each place. At ss_hot, place 1,
+the drawn t0 crosses vdd/2 12.66 ns into the conversion, against the sampling at
+12.2 ns; the schematic crosses at 11.91 ns. rst falls 0.17 ns later on the drawn cell
+(the memory cell's p1b wiring slows the edge into the delay chain), and the latch takes
+1.36 ns from en to t0 against 0.85 ns. Edits of the extracted netlist of a cut that
+crossed at 12.59 ns: the tail as one 24 um finger 12.39 ns; also the pair and ks as
+single fingers 12.31 ns; also no wiring on t and tb 12.14 ns; also none on qa, qb, da
+and db 11.85 ns. The drawing cannot close this alone; it is open with the lead.
+
+## Drawn latch leaned to qa
+One cut put the latch's en track beside qb in the B channel, with c beside qa over only
+2 um: 1.35 fF from en to qb against 0.56 fF to qa. en rises at every release and kicked
+qb up, so the latch leaned to qa, and ff_cold decided the first conversion after each
+step down wrong (places 1 and 2) with 6 mV the other way at the release. qa and qb now
+run between two empty levels, and their couplings to en, t and tb agree within 0.1 fF.
