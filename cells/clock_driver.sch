@@ -49,10 +49,7 @@ C {devices/lab_pin.sym} -40 440 0 0 {name=l9 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 40 440 2 0 {name=l10 sig_type=std_logic lab=p1b_delay1}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 200 440 0 0 {name=xdelay2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 160 440 0 0 {name=l20 sig_type=std_logic lab=p1b_delay1}
-C {devices/lab_pin.sym} 240 440 2 0 {name=l21 sig_type=std_logic lab=p1b_delay2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 400 440 0 0 {name=xdelay3 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 360 440 0 0 {name=l22 sig_type=std_logic lab=p1b_delay2}
-C {devices/lab_pin.sym} 440 440 2 0 {name=l23 sig_type=std_logic lab=p1b_delayed}
+C {devices/lab_pin.sym} 240 440 2 0 {name=l21 sig_type=std_logic lab=p1b_delayed}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 0 560 0 0 {name=xrst VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -60 540 0 0 {name=l11 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} -60 580 0 0 {name=l12 sig_type=std_logic lab=p1b_delayed}

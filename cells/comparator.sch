@@ -34,8 +34,9 @@ T {enable inverter} 1320 80 0 0 0.2 0.2 {}
 T {enable inverter} 1320 350 0 0 0.2 0.2 {}
 T {biased in reset too, so the input
 pair takes no charge from xp, xn at
-release. 24 um sets the current the
-latch regenerates with} 1320 620 0 0 0.2 0.2 {}
+release. 48 um in four 12 um fingers,
+as drawn, for a decision 0.7 ns before
+phi2 falls at ss_hot, extracted} 1320 620 0 0 0.2 0.2 {}
 T {input pair, 4 um2 for offset} 1320 890 0 0 0.2 0.2 {}
 T {input pair} 1320 1160 0 0 0.2 0.2 {}
 T {cross-coupled latch} 1660 80 0 0 0.2 0.2 {}
@@ -166,7 +167,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1360 270 0 0 {name=e2 l=0.13u w=0.5u ng=1 m=1 mod
 C {lab_pin.sym} 1380 210 0 1 {name=lb51 lab=en}
 C {lab_pin.sym} 1380 330 0 1 {name=lb52 lab=vss}
 C {lab_pin.sym} 1320 270 0 0 {name=lb53 lab=rst}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 540 0 0 {name=t l=2u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 540 0 0 {name=t l=2u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 480 0 1 {name=lb54 lab=tk}
 C {lab_pin.sym} 1380 600 0 1 {name=lb55 lab=vss}
 C {lab_pin.sym} 1320 540 0 0 {name=lb56 lab=vbn}

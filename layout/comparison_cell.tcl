@@ -421,13 +421,13 @@ set summing {
     yn 1.5 0.5 1 p1bl {xn xn}
 }
 # a1 (gate xn) and a2 (gate xp) of four fingers each in common centroid; ks and
-# the tail t in two halves. The tail's fingers are 12 um: in fingers of 6 um the
-# model gives it 30% less current than the schematic's single 24 um finger, and
-# the latch resolved later still (doc/failures.md).
+# the tail t in two halves. The tail's fingers are 12 um, as the schematic's: in
+# fingers of 6 um the model gives it 30% less current, and the latch resolved
+# later still (doc/failures.md).
 set input {
     a  2  0.5  8 {xn xn xp xp xp xp xn xn} {tl da tl db tl db tl da tl}
     ks 2  0.13 1 ken {tl tk}
-    lt 12 2    1 vbn {tk vss}
+    lt 12 2    2 vbn {vss tk vss}
 }
 # columns: name, nmos and pmos (w l fingers gates stripes, or -); the nor n1 to
 # n4 in the middle
