@@ -16,8 +16,9 @@ T {inv_2 driven from p1, so the dummies turn on one gate delay after
 the switches turn off (about 28 fF of four 1/0.3 dummies,
 route and rst logic)} 120 120 0 0 0.2 0.2 {}
 T {estimated route to the four dummies} 160 220 0 0 0.2 0.2 {}
-T {three dlygate4sd3_1 bring the rst release to about 1.3 ns after phi1 falls, so the
-summing nodes have integrated the held current before the latches sample them} 120 380 0 0 0.2 0.2 {}
+T {two dlygate4sd3_1 release rst about 1.6 to 1.7 ns after phi1 falls at ss (cell_steps,
+extracted), so the summing nodes have integrated the held current before the latches
+sample them. A third cell left a 2 uA decision too late for phi2's fall at ss_hot} 120 380 0 0 0.2 0.2 {}
 T {nand2_2 of p1b and its delayed copy, so rst rises one gate
 after p1b falls and falls only after the delay. nand2_1 gave
 a 110 ps rst fall into the comparators} 120 520 0 0 0.2 0.2 {}
