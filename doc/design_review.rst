@@ -7,7 +7,10 @@ came out of simulation of the first cut, changed the architecture, and were put
 through the same review. Cases 17 to 23 came from a review of the first cut on
 transistors (its netlists, benches and a clean-clone run), and cases 24 to 29 from a
 review of the changed comparator, worked by hand from the specification and the
-changed plan alone. Each row names the run or row of the sign-off configuration
+changed plan alone. Cases 30 to 33 came from a review of fe61bb6 (its netlists,
+benches, a clean-clone run and a seeded sequence of 40 conversions), and cases 34 to
+43 from a review of the comparator that replaced the clamp loop, worked by hand from
+the specification and that changed plan alone. Each row names the run or row of the sign-off configuration
 that covers it. Rows of the configuration are run by ``signoff run signoff/citmora.toml``.
 
 .. list-table::
@@ -255,3 +258,112 @@ that covers it. Rows of the configuration are run by ``signoff run signoff/citmo
      - low
      - The loads are rppd resistors to vdd, and the comparator has no bias line but vbn.
      - ``thresholds`` and ``steps`` rows
+   * - 30
+     - Review of fe61bb6: the summing nodes remembered the previous conversion. On a
+       seeded sequence the transistors gave 16 to 25 wrong codes of 40 over the four
+       corners, the model 9 to 16, because the nodes kept about 0.3 of each step at the
+       decision against the memory's 0.12.
+     - high
+     - The clamp loop is gone. While p1 is high the nodes are tied to the replica level
+       and shorted, so each conversion starts from zero, and in hold they settle
+       through 85 kOhm. The step residue bench reads the residue at the decision, and
+       the model carries what the nodes add as a second state (doc/failures.md).
+     - ``decision_residue_excess`` row (the project's, every corner);
+       ``model_sequence_codes`` row (the project's, every corner)
+   * - 31
+     - Review of fe61bb6: the clamp loop had 36.5 degrees of phase margin at ss_cold,
+       and its rest level against its drivers' trip did not track supply and process.
+     - medium
+     - No loop is left to open. The clamp bench and its row were removed with the
+       clamp, so no sample can conduct through a clamp at rest.
+     - none needed; the comparator has no clamp (doc/failures.md)
+   * - 32
+     - Review of fe61bb6: headroom missed at five crossings of the ranges, and the
+       device that ran out of margin was not read.
+     - medium
+     - Every device's margin was read at each crossing. The copy cascodes at the hot
+       crossings and a bank cascode at sf_hot ran out, and the two cascode bias diodes
+       were widened (doc/failures.md). ``make crossings`` records every crossing.
+     - ``headroom_crossings`` row of signoff/crossings.toml (the project's, nine
+       crossings, in CI); ``headroom_30`` row at ss_cold; runs/crossings/result.txt
+   * - 33
+     - Review of fe61bb6: power of 0.631 mW at tt, two thirds of it in the comparators.
+     - low
+     - The comparator without the clamp loop draws less, even with its tail doubled for
+       speed on the drawn cell.
+     - ``power`` row
+   * - 34
+     - Review of the reset comparator: sp, sn and eq have little overdrive at slow and
+       1.08 V, with c near 0.56 V, so the reset in track could be slow and leave part of
+       the last difference.
+     - high
+     - Shorter switches were tried and held the nodes worse at ss_hot. At 1u/0.5u and
+       2u/0.5u the residue at the decision stays at the copy's own after full-scale
+       steps, which the bench checks at every corner.
+     - ``decision_residue_excess`` row at every corner; ``steps_codes`` and
+       ``decisions`` rows
+   * - 35
+     - Review: the comparator's offset is not budgeted, the latch uses short devices, and
+       its offset is referred to the input through the nodes' gain at release.
+     - high
+     - The mismatch budget by cell group gives the comparators' share at tt and ss_cold,
+       and the 30-sample rows hold the whole quantizer.
+     - ``mismatch_*`` rows (30 samples, tt and ss_cold); runs/mismatch_budget
+   * - 36
+     - Review: little time from the decision to phi2's fall at ss before extraction, and
+       the rst edges were not defined.
+     - high
+     - It was too little on the drawn cell at ss_hot. The tail was doubled and rst is
+       released after two delay cells, not three. rst rises one gate after p1b falls and
+       falls after the delay (clock_driver).
+     - ``cell_decisions`` row (extracted, every corner); ``decisions`` row
+   * - 37
+     - Review: the level c leaves a narrow window between the reset switches'
+       overdrive and the input pair's tail.
+     - medium
+     - The replica inverter is kept. The input pair's and the copies' margins are read
+       by the headroom bench at ss_cold and at every crossing.
+     - ``headroom_30`` row; ``headroom_crossings`` row
+   * - 38
+     - Review: both latch outputs could rise together during a slow decision, open the
+       tail switch early and start the equalizer mid-decision.
+     - high
+     - No change. No decision at 2 uA from a threshold has been wrong at any corner,
+       and the threshold search decides at far smaller overdrives.
+     - ``decisions``, ``cell_decisions`` and ``threshold_*`` rows (the threshold
+       search decides at overdrives far below 2 uA)
+   * - 39
+     - Review: after a decision the nodes may sit away from c for the rest of the hold,
+       out of the window the headroom bench reads.
+     - medium
+     - The post-decision equalizer shorts the nodes. The copies' current over the whole
+       hold is what matters, and the hold bench reads it from the latch's release to
+       phi2's fall.
+     - ``hold_error`` row (every corner); ``headroom`` rows
+   * - 40
+     - Review: kickback at the latch's release and at the tail switch's opening.
+     - medium
+     - The tail runs in reset too, so the pair takes no charge at release. The opening
+       of the tail switch happens after the decision.
+     - ``threshold_*``, ``mismatch_*`` and ``hold_error`` rows
+   * - 41
+     - Review: 120 MS/s cannot hold with the release fixed by delay cells.
+     - medium
+     - The 120 MS/s row is a stretch row. The bench scores registered codes from the
+       first conversion after each step.
+     - ``decisions_120`` row (stretch)
+   * - 42
+     - Review: the model must carry the residue of the previous sample and a decision
+       delay that grows near a threshold, and no row holds the release time.
+     - medium
+     - The model carries the copy's settle fraction, the nodes' state and a delay table
+       against overdrive. A later release is seen by the decisions rows and the model's
+       sequence row.
+     - ``model_sequence_codes`` and ``model_threshold_*`` rows
+   * - 43
+     - Review: the post-decision equalizer devices share the names da and db with the
+       latch nodes.
+     - low
+     - No change. Device and net names live apart in the netlist, and LVS matches the
+       drawn cell.
+     - ``lvs`` check of signoff/comparison_cell.toml
