@@ -85,9 +85,10 @@ that covers it. Rows of the configuration are run by ``signoff run signoff/citmo
    * - 9
      - Three conversions a trial to 0.02 uA made the threshold search too slow for CI.
      - medium
-     - One conversion a trial from the DC point at the trial's input, to 0.05 uA. Each
-       trial starts 0.5 ns before phi1 falls, because the DC point already is the end of
-       the track phase.
+     - One conversion a trial from the DC point at the trial's input, to 0.05 uA, and a
+       second conversion at the same input where the trial may end the search. Only
+       second conversions bound the answer, so it has been through a real start of a
+       track phase.
      - CI run time, given in the notes of the change that lands it
    * - 10
      - Each trial of the threshold search used alterparam and reset, which redraw the

@@ -10,19 +10,24 @@ vlevel level 0 dc 0
 * Every trial's operating point ends in gmin stepping, so the plain Newton try,
 * which never converges here, is skipped, and gmin steps down by 4 at first rather
 * than 10, which takes a fifth fewer iterations here. Source stepping alone failed in
-* 12 of 60 mismatch runs. A time-step tolerance of 10 rather than 7 takes a tenth
-* fewer iterations in the transient, and the decisions, which set the answer, are
-* the same.
-.option noopiter gminfactor=4 trtol=10
+* 12 of 60 mismatch runs. A time-step tolerance of 30 rather than 7 took a third less
+* time at tt than 10 and gave the same thresholds within the 0.05 uA bracket, while 100
+* moved the -4 uA threshold by 0.11 uA.
+.option noopiter gminfactor=4 trtol=30
 
 .control
 set num_threads=1
-save v(t3) v(t2) v(t1) v(t0) v(g3) v(g2) v(g1) v(g0) v(xq.vbn)
 let tperv = @vtper[dc] - @vtshift[dc]
 set tper = "$&tperv"
+let periodv = @vtper[dc]
+set period = "$&periodv"
 let vhalfv = @vdd[dc]/2
 set vhalf = "$&vhalfv"
 set drawnode = "xq.vbn"
+
+* Keep the encoder in reset through the second conversion too, as in the first, since
+* only the decisions are read.
+alter @vrstn[pwl] = [ 0 0 1 0 ]
 .endc
 .include benches/measure/threshold_search.inc
 .control

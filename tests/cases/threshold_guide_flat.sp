@@ -26,6 +26,7 @@ rdraw draw 0 1k
 .control
 set num_threads=1
 set tper = "10n"
+set period = "10n"
 set vhalf = "0.6"
 set drawnode = "draw"
 .endc

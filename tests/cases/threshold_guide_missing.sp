@@ -15,10 +15,11 @@ bt2 t2 0 v = 1.2*(v(level) > 3.9)
 bt3 t3 0 v = 1.2*(v(level) > 12.7)
 
 * GUIDES, a latch's differential: regenerating from the input's distance to the
-* threshold with a 0.5 ns time constant, positive below it, saturating at 1.1 V
-bg0 g0 0 v = 1.1*tanh(0.05*(-11.3 - v(level))*exp(time/0.5n))
-bg1 g1 0 v = 1.1*tanh(0.05*(-4.6 - v(level))*exp(time/0.5n))
-bg3 g3 0 v = 1.1*tanh(0.05*(12.7 - v(level))*exp(time/0.5n))
+* threshold with a 0.5 ns time constant from the start of each 10 ns conversion,
+* positive below it, saturating at 1.1 V
+bg0 g0 0 v = 1.1*tanh(0.05*(-11.3 - v(level))*exp((time - 10n*floor(time/10n))/0.5n))
+bg1 g1 0 v = 1.1*tanh(0.05*(-4.6 - v(level))*exp((time - 10n*floor(time/10n))/0.5n))
+bg3 g3 0 v = 1.1*tanh(0.05*(12.7 - v(level))*exp((time - 10n*floor(time/10n))/0.5n))
 
 * MISMATCH NODE, fixed
 vdraw draw 0 0.4
@@ -27,6 +28,7 @@ rdraw draw 0 1k
 .control
 set num_threads=1
 set tper = "10n"
+set period = "10n"
 set vhalf = "0.6"
 set drawnode = "draw"
 .endc

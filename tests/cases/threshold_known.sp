@@ -1,4 +1,4 @@
-thresholds: four ideal comparators at -11.3, -4.6, 3.9 and 12.7 uA
+thresholds: four clocked comparators at -11.3, -4.6, 3.9 and 12.7 uA
 * expect thr_m12 = -11.3 +- 0.03
 * expect thr_m4 = -4.6 +- 0.03
 * expect thr_p4 = 3.9 +- 0.03
@@ -7,18 +7,27 @@ thresholds: four ideal comparators at -11.3, -4.6, 3.9 and 12.7 uA
 * INPUT, in uA, set by each trial
 vlevel level 0 dc 0
 
-* COMPARATORS, ideal at known thresholds in uA
-bt0 t0 0 v = 1.2*(v(level) > -11.3)
-bt1 t1 0 v = 1.2*(v(level) > -4.6)
-bt2 t2 0 v = 1.2*(v(level) > 3.9)
-bt3 t3 0 v = 1.2*(v(level) > 12.7)
+* CLOCK, a 10 ns period that tracks while p1 is high and holds from 2 to 9.8 ns
+vp1 p1 0 pulse(1 0 2n 10p 10p 7.8n 10n)
 
-* GUIDES, a latch's differential: regenerating from the input's distance to the
-* threshold with a 0.5 ns time constant, positive below it, saturating at 1.1 V
-bg0 g0 0 v = 1.1*tanh(0.05*(-11.3 - v(level))*exp(time/0.5n))
-bg1 g1 0 v = 1.1*tanh(0.05*(-4.6 - v(level))*exp(time/0.5n))
-bg2 g2 0 v = 1.1*tanh(0.05*(3.9 - v(level))*exp(time/0.5n))
-bg3 g3 0 v = 1.1*tanh(0.05*(12.7 - v(level))*exp(time/0.5n))
+* SAMPLE of the input, held while p1 is low
+s1 level held p1 0 track
+chold held 0 1p
+.model track sw vt=0.5 ron=1 roff=1e15
+
+* COMPARATORS at known thresholds in uA, deciding in hold and cleared in track
+bt0 t0 0 v = 1.2*(v(held) > -11.3)*(v(p1) < 0.5)
+bt1 t1 0 v = 1.2*(v(held) > -4.6)*(v(p1) < 0.5)
+bt2 t2 0 v = 1.2*(v(held) > 3.9)*(v(p1) < 0.5)
+bt3 t3 0 v = 1.2*(v(held) > 12.7)*(v(p1) < 0.5)
+
+* GUIDES, a latch's differential: regenerating in hold from the held input's distance
+* to the threshold with a 0.5 ns time constant, positive below it, saturating at 1.1 V
+bhold hold_ns 0 v = 1e9*(time - 2n - 10n*floor((time - 2n)/10n))
+bg0 g0 0 v = (v(p1) < 0.5)*1.1*tanh(0.05*(-11.3 - v(held))*exp(v(hold_ns)/0.5))
+bg1 g1 0 v = (v(p1) < 0.5)*1.1*tanh(0.05*(-4.6 - v(held))*exp(v(hold_ns)/0.5))
+bg2 g2 0 v = (v(p1) < 0.5)*1.1*tanh(0.05*(3.9 - v(held))*exp(v(hold_ns)/0.5))
+bg3 g3 0 v = (v(p1) < 0.5)*1.1*tanh(0.05*(12.7 - v(held))*exp(v(hold_ns)/0.5))
 
 * MISMATCH NODE, fixed
 vdraw draw 0 0.4
@@ -27,6 +36,7 @@ rdraw draw 0 1k
 .control
 set num_threads=1
 set tper = "10n"
+set period = "10n"
 set vhalf = "0.6"
 set drawnode = "draw"
 .endc

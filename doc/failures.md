@@ -284,6 +284,20 @@ within CI's time. We shortened the benches in three steps, each measured by a cl
   threshold trials, and 8 periods in band with 100 ps steps in the start-up run, gave
   8,776 CPU-seconds, under our budget of 9,000 and over our aim of 8,000.
 
+## Threshold search from the DC point
+Every trial of the threshold search started from the DC point inside a track phase, 0.5 ns
+before phi1 fell. Once the comparator reset its summing nodes while p1 is high, that start
+left out everything that acts when a track phase begins. A first fix ran the whole search
+as one transient and altered the input between conversions (stop, alter and resume), one
+conversion a trial. On the circuit of a73e4f7 at tt it read -3.66, 4.34 and 12.34 uA where
+the old search read -4.02, 4.02 and 12.08 uA (runs/threshold_track/result.txt). More than
+a quarter of a step of the input is still in the next conversion's decision, and the
+8 uA jump from one threshold to the next reached several trials on. Each trial now
+starts from the DC point at its input, and a trial that may end the search goes on to a
+second conversion at the same input, whose decision alone bounds the answer. That gives
+the old search's thresholds within 0.033 uA on a73e4f7 (nominal and two mismatch samples
+at tt) and within 0.002 uA on 7c07b0b (nominal at tt).
+
 ## Open failures
 - Threshold mismatch: on the 42.5 kOhm common-mode resistors every row is met with 30
   samples at tt and ss_cold, 0.44 to 0.57 uA (CI run of ea8572d). Our aim of 0.55 uA is
@@ -305,3 +319,7 @@ within CI's time. We shortened the benches in three steps, each measured by a cl
   response is not single-pole: the switch's on-resistance into the gate capacitance adds
   about 0.9 ns. A 4 uA step still settles to 0.59 uA within the 9.0 ns track phase, inside
   the 0.65 uA settling budget.
+- Threshold search time: the second conversions take the thresholds bench at tt from
+  30.3 to 39.8 CPU-seconds on a73e4f7 and from 33.8 to 41.9 on 7c07b0b, and the nominal
+  run with two mismatch samples from 126.9 to 169.9 (runs/threshold_track/result.txt),
+  against our aim of at most a fifth more.
