@@ -24,9 +24,10 @@
 * reset below 0.1 V. The next trial goes to the secant of the last two trials' guides,
 * or halfway across the bracket where the secant is of no use (the wrong slope, outside
 * the bracket, or after eight trials), and never within 0.04 uA of a bracket's end: it
-* then goes 0.045 uA inside it, to close the bracket. The slope of the last secant is
-* kept, so that from the second threshold on the first trial already places the next
-* one and can convert twice. A threshold left open after 20 trials fails the search.
+* then goes 0.045 uA inside it, to close the bracket. The second trial goes 0.3 uA
+* from the first, or nearer where the slope of the last secant, kept from the threshold
+* before, puts the threshold nearer. With that slope the first trial can also convert
+* twice. A threshold left open after 20 trials fails the search.
 *
 * The input is changed with alter and never with reset, so every trial of a run keeps
 * one mismatch draw. To show that, drawnode is a node that the input does not move (a
@@ -265,7 +266,9 @@ if $search_ok eq 1
             let e = x + 0.3
           end
           if slope gt 0
-            let e = x - f/slope
+            if abs(f/slope) lt 0.3
+              let e = x - f/slope
+            end
           end
         else
           let dslope = (f - fp)*(x - xp)

@@ -295,7 +295,7 @@ a quarter of a step of the input is still in the next conversion's decision, and
 8 uA jump from one threshold to the next reached several trials on. Each trial now
 starts from the DC point at its input, and a trial that may end the search goes on to a
 second conversion at the same input, whose decision alone bounds the answer. That gives
-the old search's thresholds within 0.033 uA on a73e4f7 (nominal and two mismatch samples
+the old search's thresholds within 0.032 uA on a73e4f7 (nominal and two mismatch samples
 at tt) and within 0.002 uA on 7c07b0b (nominal at tt).
 
 ## Open failures
@@ -319,7 +319,8 @@ at tt) and within 0.002 uA on 7c07b0b (nominal at tt).
   response is not single-pole: the switch's on-resistance into the gate capacitance adds
   about 0.9 ns. A 4 uA step still settles to 0.59 uA within the 9.0 ns track phase, inside
   the 0.65 uA settling budget.
-- Threshold search time: the second conversions take the thresholds bench at tt from
-  30.3 to 39.8 CPU-seconds on a73e4f7 and from 33.8 to 41.9 on 7c07b0b, and the nominal
-  run with two mismatch samples from 126.9 to 169.9 (runs/threshold_track/result.txt),
-  against our aim of at most a fifth more.
+- Threshold search time: the second conversions take the thresholds bench at tt for
+  a nominal run and two mismatch samples from 126.9 to 173.3 CPU-seconds on a73e4f7,
+  and for a nominal run from 33.8 to 45.6 on 7c07b0b (runs/threshold_track/result.txt),
+  against our aim of at most a fifth more. Each threshold needs at least two second
+  conversions of about 2.2 s each.
