@@ -16,13 +16,13 @@ chold held 0 1p
 .model track sw vt=0.5 ron=1 roff=1e15
 
 * COMPARATORS at known thresholds in uA, deciding in hold and cleared in track. Until
-* p1 first rises at 9.8 ns each threshold is off by 0.4 uA, upward for two and
-* downward for the others.
-bstart late 0 v = (time > 9.8n)
-bt0 t0 0 v = 1.2*(v(held) > -11.3 + 0.4*(1 - v(late)))*(v(p1) < 0.5)
-bt1 t1 0 v = 1.2*(v(held) > -4.6 - 0.4*(1 - v(late)))*(v(p1) < 0.5)
-bt2 t2 0 v = 1.2*(v(held) > 3.9 + 0.4*(1 - v(late)))*(v(p1) < 0.5)
-bt3 t3 0 v = 1.2*(v(held) > 12.7 - 0.4*(1 - v(late)))*(v(p1) < 0.5)
+* p1 first rises at 9.8 ns each threshold is off by 0.4 uA, upward for t0 and t2 and
+* downward for t1 and t3.
+bstart started 0 v = (time > 9.8n)
+bt0 t0 0 v = 1.2*(v(held) > -11.3 + 0.4*(1 - v(started)))*(v(p1) < 0.5)
+bt1 t1 0 v = 1.2*(v(held) > -4.6 - 0.4*(1 - v(started)))*(v(p1) < 0.5)
+bt2 t2 0 v = 1.2*(v(held) > 3.9 + 0.4*(1 - v(started)))*(v(p1) < 0.5)
+bt3 t3 0 v = 1.2*(v(held) > 12.7 - 0.4*(1 - v(started)))*(v(p1) < 0.5)
 
 * GUIDES, a latch's differential: regenerating in hold from the held input's distance
 * to the threshold with a 0.5 ns time constant, positive below it, saturating at 1.1 V
