@@ -60,6 +60,8 @@ if $search_ok eq 1
   set tend = "$&tmv"
   let tmv = $tper + $period - 0.3n
   set tread2 = "$&tmv"
+
+  * TRIALS
   let trials = 0
   let seconds = 0
   let first_draw = 0
