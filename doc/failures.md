@@ -295,8 +295,9 @@ a quarter of a step of the input is still in the next conversion's decision, and
 8 uA jump from one threshold to the next reached several trials on. Each trial now
 starts from the DC point at its input, and a trial that may end the search goes on to a
 second conversion at the same input, whose decision alone bounds the answer. That gives
-the old search's thresholds within 0.032 uA on a73e4f7 (nominal and two mismatch samples
-at tt) and within 0.002 uA on 7c07b0b (nominal at tt).
+the old search's thresholds within 0.038 uA on a73e4f7 (nominal and two mismatch samples
+at tt) and the same ones on 7c07b0b (nominal at tt). With a time-step tolerance of 30 a
+trial at ss_cold stopped with a time step too small, so the trials run at 20.
 
 ## Open failures
 - Threshold mismatch: on the 42.5 kOhm common-mode resistors every row is met with 30
@@ -320,7 +321,7 @@ at tt) and within 0.002 uA on 7c07b0b (nominal at tt).
   about 0.9 ns. A 4 uA step still settles to 0.59 uA within the 9.0 ns track phase, inside
   the 0.65 uA settling budget.
 - Threshold search time: the second conversions take the thresholds bench at tt for
-  a nominal run and two mismatch samples from 126.9 to 173.3 CPU-seconds on a73e4f7,
-  and for a nominal run from 33.8 to 45.6 on 7c07b0b (runs/threshold_track/result.txt),
+  a nominal run and two mismatch samples from 123.1 to 171.4 CPU-seconds on a73e4f7,
+  and for a nominal run from 30.7 to 42.8 on 7c07b0b (runs/threshold_track/result.txt),
   against our aim of at most a fifth more. Each threshold needs at least two second
   conversions of about 2.2 s each.
