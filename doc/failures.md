@@ -300,8 +300,8 @@ was close to the 8.9 ns track phase. We replaced the clamp loop rather than shor
 time constant:
 - While p1 is high, sp and sn tie xp and xn to the replica level c and eq shorts them,
   so each conversion starts from zero difference.
-- In hold each node settles through 85 kOhm to c, and the latch is released 1.3 ns after
-  phi1 falls (three kit delay cells), when a 2 uA difference has built up 15 to 20 mV.
+- In hold each node settles through 85 kOhm to c, and the latch is released after two
+  kit delay cells, about 1.7 ns after phi1 falls at ss_hot.
 - Once the latch has decided, da and db short xp to xn.
 On the schematic at tt (signoff sim of step_residue, this change) the residue at the
 decision after a 32 uA step was 2.98 uA against 3.09 uA in the copy, so the nodes add
@@ -339,23 +339,20 @@ but the copies at ss_cold only 21 mV. After the change every one of the ten corn
 at least 6.4 mV (fs_hot), and ss_cold has 37.0 mV (hand runs of the headroom deck at
 each corner, schematic).
 
-## Open failures
-- Threshold mismatch: on the 42.5 kOhm common-mode resistors every row is met with 30
-  samples at tt and ss_cold, 0.44 to 0.57 uA (CI run of ea8572d). Our aim of 0.55 uA is
-  missed at +4 uA (0.566 at tt, 0.567 at ss_cold).
-- Headroom at the crossings (runs/crossings/result.txt, 2026-12-24): -35.4 mV at ff_hot_lv,
-  -37.8 at fs_hot, -27.1 at sf_hot, -64.5 at ss_cold_bcs and -121.5 at ss_hot_bcs, against
-  17.4 mV at ss_cold, where the specification sets the row. Not mended; the device that
-  runs out of margin at each has not been read.
-- Mismatch budget (runs/mismatch_budget/result.txt): the comparators alone give 0.17 to
-  0.48 uA, over our budget of 0.2 uA for comparators and bank together. The comparators'
-  voltage offsets are referred to the input through the common-mode resistors, so the
-  entry on the first decision after a step bears on this too.
-- Input time constant: runs/input_tau (run of 2026-12-24) gives 5.07 ns at ss_hot from the
-  63% point of a 1 uA step, over the 4.8 ns budget, and 4.28 ns from the -3 dB point. The
-  response is not single-pole: the switch's on-resistance into the gate capacitance adds
-  about 0.9 ns. A 4 uA step still settles to 0.59 uA within the 9.0 ns track phase, inside
-  the 0.65 uA settling budget.
+## Threshold search from the DC point
+Every trial of the threshold search started from the DC point inside a track phase, 0.5 ns
+before phi1 fell. Once the comparator reset its summing nodes while p1 is high, that start
+left out everything that acts when a track phase begins. A first fix ran the whole search
+as one transient and altered the input between conversions (stop, alter and resume), one
+conversion a trial. On the circuit of a73e4f7 at tt it read -3.66, 4.34 and 12.34 uA where
+the old search read -4.02, 4.02 and 12.08 uA (runs/threshold_track/result.txt). More than
+a quarter of a step of the input is still in the next conversion's decision, and the
+8 uA jump from one threshold to the next reached several trials on. Each trial now
+starts from the DC point at its input, and a trial that may end the search goes on to a
+second conversion at the same input, whose decision alone bounds the answer. That gives
+the old search's thresholds within 0.038 uA on a73e4f7 (nominal and two mismatch samples
+at tt) and the same ones on 7c07b0b (nominal at tt). With a time-step tolerance of 30 a
+trial at ss_cold stopped with a time step too small, so the trials run at 20.
 
 ## Drawn reset-to-c comparator decides late
 The first drawing of the comparator with summing-node reset, resistive load and tail
@@ -379,7 +376,12 @@ the drawn t0 crosses vdd/2 12.66 ns into the conversion, against the sampling at
 1.36 ns from en to t0 against 0.85 ns. Edits of the extracted netlist of a cut that
 crossed at 12.59 ns: the tail as one 24 um finger 12.39 ns; also the pair and ks as
 single fingers 12.31 ns; also no wiring on t and tb 12.14 ns; also none on qa, qb, da
-and db 11.85 ns. The drawing cannot close this alone; it is open with the lead.
+and db 11.85 ns. The drawing could not close this alone. On the extracted netlist at
+ss_hot, place 1, a tail of twice the width crossed at 12.02 ns, two delay cells for rst
+instead of three at 12.14 ns, and both at 11.50 ns (hand runs of the cell_steps deck).
+The tail is now 48 um in four 12 um fingers, drawn and in the schematic, and rst is
+released after two delay cells, about 1.7 ns after phi1 falls at ss_hot. The cell's
+sign-off then passed with no wrong decision at any corner or place.
 
 ## Drawn latch leaned to qa
 One cut put the latch's en track beside qb in the B channel, with c beside qa over only
@@ -387,3 +389,26 @@ One cut put the latch's en track beside qb in the B channel, with c beside qa ov
 qb up, so the latch leaned to qa, and ff_cold decided the first conversion after each
 step down wrong (places 1 and 2) with 6 mV the other way at the release. qa and qb now
 run between two empty levels, and their couplings to en, t and tb agree within 0.1 fF.
+
+## Open failures
+- Threshold mismatch: on the 42.5 kOhm common-mode resistors every row is met with 30
+  samples at tt and ss_cold, 0.44 to 0.57 uA (CI run of ea8572d). Our aim of 0.55 uA is
+  missed at +4 uA (0.566 at tt, 0.567 at ss_cold).
+- Headroom at the crossings (runs/crossings/result.txt, 2026-12-24): -35.4 mV at ff_hot_lv,
+  -37.8 at fs_hot, -27.1 at sf_hot, -64.5 at ss_cold_bcs and -121.5 at ss_hot_bcs, against
+  17.4 mV at ss_cold, where the specification sets the row. Not mended; the device that
+  runs out of margin at each has not been read.
+- Mismatch budget (runs/mismatch_budget/result.txt): the comparators alone give 0.17 to
+  0.48 uA, over our budget of 0.2 uA for comparators and bank together. The comparators'
+  voltage offsets are referred to the input through the common-mode resistors, so the
+  entry on the first decision after a step bears on this too.
+- Input time constant: runs/input_tau (run of 2026-12-24) gives 5.07 ns at ss_hot from the
+  63% point of a 1 uA step, over the 4.8 ns budget, and 4.28 ns from the -3 dB point. The
+  response is not single-pole: the switch's on-resistance into the gate capacitance adds
+  about 0.9 ns. A 4 uA step still settles to 0.59 uA within the 9.0 ns track phase, inside
+  the 0.65 uA settling budget.
+- Threshold search time: the second conversions take the thresholds bench at tt for
+  a nominal run and two mismatch samples from 123.1 to 171.4 CPU-seconds on a73e4f7,
+  and for a nominal run from 30.7 to 42.8 on 7c07b0b (runs/threshold_track/result.txt),
+  against our aim of at most a fifth more. Each threshold needs at least two second
+  conversions of about 2.2 s each.
