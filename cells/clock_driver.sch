@@ -8,13 +8,13 @@ T {PORTS} -520 -100 0 0 0.3 0.3 {}
 T {P1 AND DUMMY PHASE} -120 -100 0 0 0.3 0.3 {}
 T {COMPARATOR RESET} -120 380 0 0 0.3 0.3 {}
 T {ENCODER CLOCK} -120 760 0 0 0.3 0.3 {}
-T {buf_4, so p1 falls in about 25 ps into 26 fF (two 2/0.3 switches,
-the p1b inverter, the route). A fast edge splits the channel charge evenly,
-which the half-size dummies rely on} 120 -60 0 0 0.2 0.2 {}
+T {buf_8, for a fast p1 edge into the memory switches and the comparators'
+reset switches and local inverters. A fast edge splits the channel charge
+evenly, which the half-size dummies rely on. With buf_4 and inv_2 the held
+current still moved 0.4 ns after phi1 fell at tt (hold error 0.27 uA)} 120 -60 0 0 0.2 0.2 {}
 T {estimated route to the two memory switches} 160 40 0 0 0.2 0.2 {}
-T {inv_2 driven from p1, so the dummies turn on one gate delay after
-the switches turn off (about 28 fF of four 1/0.3 dummies,
-route and rst logic)} 120 120 0 0 0.2 0.2 {}
+T {inv_4 driven from p1, so the dummies turn on one gate delay after
+the switches turn off (four 1/0.3 dummies, route and rst logic)} 120 120 0 0 0.2 0.2 {}
 T {estimated route to the four dummies} 160 220 0 0 0.2 0.2 {}
 T {two dlygate4sd3_1 release rst about 1.6 to 1.7 ns after phi1 falls at ss (cell_steps,
 extracted), so the summing nodes have integrated the held current before the latches
@@ -33,13 +33,13 @@ C {devices/opin.sym} -400 100 0 0 {name=pin5 lab=p1}
 C {devices/opin.sym} -400 140 0 0 {name=pin6 lab=p1b}
 C {devices/opin.sym} -400 180 0 0 {name=pin7 lab=rst}
 C {devices/opin.sym} -400 220 0 0 {name=pin8 lab=clkd}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 0 0 0 0 {name=xp1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_buf_8.sym} 0 0 0 0 {name=xp1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=phi1}
 C {devices/lab_pin.sym} 40 0 2 0 {name=l2 sig_type=std_logic lab=p1}
 C {sg13g2_pr/cap_cpara.sym} 120 60 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l3 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 120 90 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 0 180 0 0 {name=xp1b VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 0 180 0 0 {name=xp1b VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -40 180 0 0 {name=l5 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 40 180 2 0 {name=l6 sig_type=std_logic lab=p1b}
 C {sg13g2_pr/cap_cpara.sym} 120 240 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
