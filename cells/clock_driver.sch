@@ -16,9 +16,9 @@ T {estimated route to the two memory switches} 160 40 0 0 0.2 0.2 {}
 T {inv_4 driven from p1, so the dummies turn on one gate delay after
 the switches turn off (four 1/0.3 dummies, route and rst logic)} 120 120 0 0 0.2 0.2 {}
 T {estimated route to the four dummies} 160 220 0 0 0.2 0.2 {}
-T {two dlygate4sd3_1 release rst about 1.6 to 1.7 ns after phi1 falls at ss (cell_steps,
-extracted), so the summing nodes have integrated the held current before the latches
-sample them. A third cell left a 2 uA decision too late for phi2's fall at ss_hot} 120 380 0 0 0.2 0.2 {}
+T {three dlygate4sd3_1 delay the rst release, so the summing nodes have integrated the
+held current before the latches sample them. With two, the comparators' share of the
+threshold sigma rose by about a sixth (8 samples at tt)} 120 380 0 0 0.2 0.2 {}
 T {nand2_2 of p1b and its delayed copy, so rst rises one gate
 after p1b falls and falls only after the delay. nand2_1 gave
 a 110 ps rst fall into the comparators} 120 520 0 0 0.2 0.2 {}
@@ -50,7 +50,10 @@ C {devices/lab_pin.sym} -40 440 0 0 {name=l9 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 40 440 2 0 {name=l10 sig_type=std_logic lab=p1b_delay1}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 200 440 0 0 {name=xdelay2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 160 440 0 0 {name=l20 sig_type=std_logic lab=p1b_delay1}
-C {devices/lab_pin.sym} 240 440 2 0 {name=l21 sig_type=std_logic lab=p1b_delayed}
+C {devices/lab_pin.sym} 240 440 2 0 {name=l21 sig_type=std_logic lab=p1b_delay2}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 400 440 0 0 {name=xdelay3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 360 440 0 0 {name=l22 sig_type=std_logic lab=p1b_delay2}
+C {devices/lab_pin.sym} 440 440 2 0 {name=l23 sig_type=std_logic lab=p1b_delayed}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 0 560 0 0 {name=xrst VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -60 540 0 0 {name=l11 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} -60 580 0 0 {name=l12 sig_type=std_logic lab=p1b_delayed}

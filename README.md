@@ -7,12 +7,14 @@ from 1.08 to 1.32 V and 0 to 70 C, untrimmed. Its one technique is a fully diffe
 NMOS current memory cell with half-size dummy switches on both gates and both drains, held
 at its common mode by a CMFB loop. Everything else is plain.
 
-Each comparator compares the difference of its two summing-node currents. A 42.5 kOhm
-rppd from each summing node to a replica-inverter node carries the pair's common-mode
-current, and a clamp between the two nodes limits their difference at large inputs
-without ever carrying common mode or reversing the sign. The memory cell, its CMFB
-amplifier, one copy and the -12 uA comparator form the comparison cell, which is drawn
-in Magic and simulated extracted in every locked row.
+Each comparator compares the difference of its two summing-node currents. While p1 is
+high both summing nodes are tied to a replica-inverter level and shorted together, so
+every conversion starts from zero. In hold the copy and bank currents charge them
+through an 85 kOhm rppd each, and the latch is released after two kit delay cells.
+Once it has decided, the nodes are shorted again and its tail is switched off, so the
+copies keep their current and headroom to the end of the hold. The memory cell, its
+CMFB amplifier, one copy and the -12 uA comparator form the comparison cell, which is
+drawn in Magic and simulated extracted in every locked row.
 
 ```
  iinp, iinn ──► mem_core ──gp,gn──┬──► mem_copy ──xp0,xn0──► comparator ──t0─┐
@@ -183,7 +185,8 @@ ramp's log from RAMP_LOG and fails when the log holds no code line.
 
 The six analog schematics were first typed out by a short script from a SPICE listing of
 the first cut. That script is not kept, and the schematics have been edited as schematics
-since. The comparator's schematic was written again by hand for its second design. The
+since. The comparator's schematic was written again by hand for its second design, and
+for its third the nine added devices were placed by a short script that is not kept. The
 encoder's SPICE netlist and the layout's GDS are made by the build and never committed.
 
 Tcl is the project's script language. The rules script (layout/rules.py) and the layout's
