@@ -314,9 +314,9 @@ that covers it. Rows of the configuration are run by ``signoff run signoff/citmo
      - Review: little time from the decision to phi2's fall at ss before extraction, and
        the rst edges were not defined.
      - high
-     - It was too little on the drawn cell at ss_hot. The tail was doubled and rst is
-       released after two delay cells, not three. rst rises one gate after p1b falls and
-       falls after the delay (clock_driver).
+     - It was too little on the drawn cell at ss_hot. The tail was doubled and p1, p1b
+       are driven by buf_8 and inv_4, which leaves 0.21 ns at ss_hot, extracted. rst rises
+       one gate after p1b falls and falls after three delay cells (clock_driver).
      - ``cell_decisions`` row (extracted, every corner); ``decisions`` row
    * - 37
      - Review: the level c leaves a narrow window between the reset switches'

@@ -10,11 +10,16 @@ vlevel level 0 dc 0
 * Every trial's operating point ends in gmin stepping, so the plain Newton try,
 * which never converges here, is skipped, and gmin steps down by 4 at first rather
 * than 10, which takes a fifth fewer iterations here. Source stepping alone failed in
-* 12 of 60 mismatch runs. The time-step tolerance is 10 rather than the default 7. At
-* 20 the second conversion of one trial of sample 30 at ss_cold stopped with a time
-* step too small at iref, and at 30 another trial at ss_cold did, while 100 moved the
-* -4 uA threshold by 0.11 uA.
-.option noopiter gminfactor=4 trtol=10
+* 12 of 60 mismatch runs. A time-step tolerance of 20 rather than 7 takes a tenth less
+* time than 10 at tt, with the same thresholds within the 0.05 uA bracket, and 100
+* moved the -4 uA threshold by 0.11 uA.
+.option noopiter gminfactor=4 trtol=20
+
+* The reference pin gets 1 pF, as a reference line has. With the bench's 50 fF alone,
+* trials of sample 30 at ss_cold and sample 19 at tt stopped with a time step too small
+* at iref, at a tolerance of 20 and of 10. The trials start from the DC point, which the
+* capacitor does not move.
+ciref_line iref 0 1p
 
 .control
 set num_threads=1

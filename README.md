@@ -10,7 +10,7 @@ at its common mode by a CMFB loop. Everything else is plain.
 Each comparator compares the difference of its two summing-node currents. While p1 is
 high both summing nodes are tied to a replica-inverter level and shorted together, so
 every conversion starts from zero. In hold the copy and bank currents charge them
-through an 85 kOhm rppd each, and the latch is released after two kit delay cells.
+through an 85 kOhm rppd each, and the latch is released after three kit delay cells.
 Once it has decided, the nodes are shorted again and its tail is switched off, so the
 copies keep their current and headroom to the end of the hold. The memory cell, its
 CMFB amplifier, one copy and the -12 uA comparator form the comparison cell, which is

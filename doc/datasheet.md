@@ -141,7 +141,7 @@ parameter file (PARAMS) that the model bench writes at each corner:
 At phi1's fall the model holds iin plus the held-current error plus the previous value's
 unsettled fraction. The comparators see that held value through the summing nodes, which
 are reset to the comparator's common-mode level while p1 is high and charge through their
-resistive load for 1.3 ns after phi1 falls before the latch is released. What the reset
+resistive load until the latch is released, three kit delay cells after phi1 falls. What the reset
 leaves of the previous conversion is modelled as a second one-pole state that settles in
 cascade with the copy, seen = held + node·(previous seen − held). Each comparator decides
 on seen at phi2's rise after its delay, and a decision later than phi2's fall is lost.

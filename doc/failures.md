@@ -300,8 +300,8 @@ was close to the 8.9 ns track phase. We replaced the clamp loop rather than shor
 time constant:
 - While p1 is high, sp and sn tie xp and xn to the replica level c and eq shorts them,
   so each conversion starts from zero difference.
-- In hold each node settles through 85 kOhm to c, and the latch is released after two
-  kit delay cells, about 1.7 ns after phi1 falls at ss_hot.
+- In hold each node settles through 85 kOhm to c, and the latch is released after three
+  kit delay cells, about 2.1 ns after phi1 falls at ss_hot.
 - Once the latch has decided, da and db short xp to xn.
 On the schematic at tt (signoff sim of step_residue, this change) the residue at the
 decision after a 32 uA step was 2.98 uA against 3.09 uA in the copy, so the nodes add
@@ -379,9 +379,25 @@ single fingers 12.31 ns; also no wiring on t and tb 12.14 ns; also none on qa, q
 and db 11.85 ns. The drawing could not close this alone. On the extracted netlist at
 ss_hot, place 1, a tail of twice the width crossed at 12.02 ns, two delay cells for rst
 instead of three at 12.14 ns, and both at 11.50 ns (hand runs of the cell_steps deck).
-The tail is now 48 um in four 12 um fingers, drawn and in the schematic, and rst is
-released after two delay cells, about 1.7 ns after phi1 falls at ss_hot. The cell's
-sign-off then passed with no wrong decision at any corner or place.
+The tail is now 48 um in four 12 um fingers, drawn and in the schematic. Two delay
+cells cost offset (below), so rst is released after three, and p1 and p1b are driven
+by buf_8 and inv_4. At ss_hot, place 1, rst then falls 2.08 ns after phi1 and t0 crosses
+vdd/2 at 11.93 to 11.99 ns, 0.21 ns or more before the read (hand run of the cell_steps
+deck, extracted). The cell's sign-off passed with no wrong decision at any corner or
+place.
+
+## Offset of the reset comparator
+With rst after two delay cells and the 48 um tail, the 30-sample threshold sigma of the
+whole quantizer was 0.63 to 1.03 uA at tt (clean-clone CI of bda6cf9), over the 0.6666 uA
+limit. The comparators alone (mismatch on the comparator only, 8 samples at tt) gave
+0.42 to 0.78 uA, against 0.20 to 0.48 uA for the comparator of a73e4f7 with the same
+search. Splitting the comparator's devices showed the input pair and latch alone at 0.39
+to 0.66 uA, the reset switches, dummies and loads at 0.05 to 0.09 uA and the tail, switch,
+resets and outputs at 0.06 to 0.08 uA. Their voltage offset is referred to the input
+through the nodes' integration before the release, so an earlier release raises it.
+Three delay cells gave 0.32 to 0.70 uA, a 24 um tail with three cells 0.24 to 0.58 uA
+(too late at ss_hot on the drawn cell), a 12 um input pair 0.31 to 0.68 uA and a latch of
+twice the width 0.32 to 0.65 uA. We kept three delay cells and the 48 um tail.
 
 ## Drawn latch leaned to qa
 One cut put the latch's en track beside qb in the B channel, with c beside qa over only
