@@ -307,8 +307,9 @@ that covers it. Rows of the configuration are run by ``signoff run signoff/citmo
      - Review: the comparator's offset is not budgeted, the latch uses short devices, and
        its offset is referred to the input through the nodes' gain at release.
      - high
-     - The mismatch budget by cell group gives the comparators' share at tt and ss_cold,
-       and the 30-sample rows hold the whole quantizer.
+     - Shown right. The 30-sample rows miss at tt (0.645 to 0.779 uA, CI of b66f55d) and
+       are pending. The comparators alone give up to 0.70 uA (8 samples at tt), and the
+       attempts are in doc/failures.md.
      - ``mismatch_*`` rows (30 samples, tt and ss_cold); runs/mismatch_budget
    * - 36
      - Review: little time from the decision to phi2's fall at ss before extraction, and

@@ -31,12 +31,14 @@ drawn in Magic and simulated extracted in every locked row.
 The datasheet for a modulator designer, with the model, the noise estimate and the
 power by block, is doc/datasheet.md.
 
-The figures below are from one run: `.ci/run` on a clean clone of commit ea8572d with an
+The figures below are from one run: `.ci/run` on a clean clone of commit b66f55d with an
 empty HOME, 2026-12-25, which ended SIGNOFF OPEN for signoff/citmora.toml (only rows of
-signoff/pending failed) and SIGNOFF PASS for signoff/comparison_cell.toml; the figures are
-that run's spec/values.csv of each configuration. Corners are tt (1.2 V, 27 C), ss_hot
-(1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C); the worst value over the
-corners a row is judged at is given.
+signoff/pending failed) and SIGNOFF PASS for signoff/comparison_cell.toml and
+signoff/crossings.toml; the figures are that run's spec/values.csv of each configuration,
+and the threshold sigmas, which the run reports as no value because of one stopped
+sample, are computed from its run logs. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
+70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C); the worst value over the corners
+a row is judged at is given.
 
 Source: "extracted" is the comparison cell's Magic extraction alone. "Quantizer, cell
 extracted" is the whole quantizer with the comparison cell (memory cell, CMFB amplifier,
@@ -49,36 +51,42 @@ rows "on the schematic". "Schematic" is a bench that opens schematic cells only.
 | Ramp, codes out of order or missing | 0 | 0 codes | tt | quantizer, cell extracted | met |
 | Steps, wrong registered codes at 80 MS/s | 0 | 0 codes | all four corners | quantizer, cell extracted | met |
 | Steps, wrong comparator decisions at 80 MS/s | 0 | 0 | all four corners | quantizer, cell extracted | met |
-| Steps at 120 MS/s (stretch) | 0 | 8 codes | every corner | quantizer, cell extracted | missed |
-| Threshold at -12, -4, +4, +12 uA | ±1 uA | -12.02, -4.02, 4.02, 12.08 uA | tt | quantizer, cell extracted | met |
-| Threshold sigma, -12 uA | 0.6666 uA | 0.473 uA | tt (0.450 at ss_cold), 30 samples | quantizer, cell extracted | met |
-| Threshold sigma, -4 uA | 0.6666 uA | 0.447 uA | tt (0.444 at ss_cold), 30 samples | quantizer, cell extracted | met |
-| Threshold sigma, +4 uA | 0.6666 uA | 0.567 uA | ss_cold (0.566 at tt), 30 samples | quantizer, cell extracted | met |
-| Threshold sigma, +12 uA | 0.6666 uA | 0.516 uA | tt (0.506 at ss_cold), 30 samples | quantizer, cell extracted | met |
-| Held-current error | 0.3 uA | 0.184 uA | ss_cold | quantizer, cell extracted (a schematic copy is read) | met |
-| Held-current error of the drawn copy | 0.3 uA | 0.189 uA | ss_cold | extracted (cell_hold) | met |
-| Held-current error (stretch) | 0.15 uA | 0.184 uA | ss_cold | quantizer, cell extracted | missed |
+| Steps at 120 MS/s (stretch) | 0 | 0 codes | all four corners | quantizer, cell extracted | met |
+| Threshold at -12, -4, +4, +12 uA | ±1 uA | -12.20, -4.02, 4.02, 12.07 uA | tt | quantizer, cell extracted | met |
+| Threshold sigma, -12 uA | 0.6666 uA | 0.729 uA | tt (0.649 at ss_cold, 29 samples) | quantizer, cell extracted | missed (pending) |
+| Threshold sigma, -4 uA | 0.6666 uA | 0.722 uA | tt (0.633 at ss_cold) | quantizer, cell extracted | missed (pending) |
+| Threshold sigma, +4 uA | 0.6666 uA | 0.779 uA | tt (0.682 at ss_cold) | quantizer, cell extracted | missed (pending) |
+| Threshold sigma, +12 uA | 0.6666 uA | 0.645 uA | tt (0.545 at ss_cold) | quantizer, cell extracted | met at 30 samples, pending with the others |
+| Held-current error | 0.3 uA | 0.114 uA | ss_hot | quantizer, cell extracted (a schematic copy is read) | met |
+| Held-current error of the drawn copy | 0.3 uA | 0.050 uA | ff_cold | extracted (cell_hold) | met |
+| Held-current error (stretch) | 0.15 uA | 0.114 uA | ss_hot | quantizer, cell extracted | met |
 | CMFB phase margin, track and hold | 55 deg | 70.6 deg | ss_cold, hold | schematic (the bench opens mem_core and cmfb_ota) | met |
-| CMFB start-up after the supply ramp | 500 ns | 360.8 ns | ff_cold | quantizer, cell extracted | met |
-| Headroom at full-scale input | 0 mV | 17.4 mV | ss_cold | quantizer, cell extracted | met |
-| Power, encoder included | 1.0 mW | 0.631 mW | tt | quantizer, cell extracted | met |
-| Step residue after 32 uA (stretch, the project's) | 1.5 uA | 5.03 uA | ss_hot | quantizer, cell extracted | missed |
-| Step residue after 4, 8, 16 uA (printed, no limit) | | 0.63, 1.26, 2.51 uA | ss_hot | quantizer, cell extracted | |
-| Clamp loop phase margin (the project's) | 45 deg | 36.5 deg | ss_cold | schematic (a comparator and copy opened alone) | missed (pending) |
+| CMFB start-up after the supply ramp | 500 ns | 348.3 ns | ff_cold | quantizer, cell extracted | met |
+| Headroom at full-scale input | 0 mV | 24.8 mV | ss_cold | quantizer, cell extracted | met |
+| Headroom at ss_cold (the project's) | 30 mV | 24.8 mV | ss_cold | quantizer, cell extracted | missed (pending) |
+| Headroom at the nine crossings (the project's) | 0 mV | 5.1 mV | fs_hot | quantizer, cell extracted | met |
+| Power, encoder included | 1.0 mW | 0.558 mW | tt | quantizer, cell extracted | met |
+| Step residue after 32 uA, in the copy (stretch, the project's) | 1.5 uA | 4.88 uA | ss_hot | quantizer, cell extracted | missed |
+| Residue at the decision beyond the copy's after 32 uA (the project's) | 0.5 uA | -0.010 uA | ss_hot | quantizer, cell extracted | met |
 | Decisions of the drawn comparator at -4, +4, +12 uA | 0 | 0 | all four corners | extracted (cell_steps) | met |
-| Farthest N+ from a substrate tie (LU.b) | 20 um | 16.42 um | drawn cell | layout | met |
+| Farthest N+ from a substrate tie (LU.b) | 20 um | 13.78 um | drawn cell | layout | met |
 | Wide-line spacing, least margin over the rule | 0 um | 1.0 um | drawn cell | layout | met |
-| DRC, LVS, extraction of the comparison cell | clean | clean, 4945 um2 | drawn cell | layout | met |
-| Model against transistor thresholds | 0.5 uA | 0.241 uA | ss_cold (0.067 at tt) | model | met |
-| Model thresholds (the project's) | ±1 uA | -12.29 uA (the -12 uA one) | ff_cold | model | met |
-| Encoder bench around the model | 0 | 0 failures of 927 checks | one run | Icarus | met |
+| DRC, LVS, extraction of the comparison cell | clean | clean, 4627.5 um2 | drawn cell | layout | met |
+| Model against transistor thresholds | 0.5 uA | 0.139 uA | ff_cold (0.114 at tt) | model | met |
+| Model thresholds (the project's) | ±1 uA | -12.28 uA (the -12 uA one) | ff_cold | model | met |
+| Codes differing between model and transistors, 40 new levels (the project's) | 2 | 4 codes | ss_hot (1 at tt, 0 at ss_cold and ff_cold) | model and quantizer, cell extracted | missed (pending) |
+| Encoder bench around the model | 0 | 0 failures | one run | Icarus | met |
 | Encoder outputs unknown after reset | 0 | 0 bits | one run | Icarus | met |
 | Encoder route violations, OpenROAD flow | 0 | 0 | one run | flow | met |
 | Encoder slack, slow and fast, 5% derate | 0 ns | 0.143 and 0.140 ns | one run | flow | met |
 
+The planted faults (CMFB compensation, threshold source, encoder bubble, memory dummies
+drawn full width) were all caught in that run.
+
 The step residues are the first conversion's error after a step, referred to the input,
-the worst of the up and down steps; the input's time constant at ss_hot (runs/input_tau,
-5.07 ns) was recorded before the comparator's redesign and has not been run again.
+the worst of the up and down steps. The input's time constant at ss_hot (runs/input_tau,
+run again on 2026-12-25 with the changed copies and bias) is 4.90 ns from the 63% point
+of a 1 uA step and 4.04 ns from the -3 dB point.
 The CMFB bench opens the schematic cells with estimated wiring. With the extracted cell's
 wiring capacitance on vcmfb, vcms, gp, gn and the drains instead (runs/cmfb_extracted, a
 hand run on a copy of the bench, 2026-12-24), the margin is 69.0 degrees at ss_cold in
@@ -93,59 +101,50 @@ decisions_120 and hold_error_015 are missed there as at the four corners.
 Four of the 45 runs (fs_cold steps, startup and hold, fs_hot steps) timed out on a first
 try while they ran at a lowered priority beside CI, and were run again to the end.
 
-The mismatch budget (`make mismatch-budget`, runs/mismatch_budget/result.txt, 2026-12-24,
-with the bisection search of that date, schematic cells, 8 samples a group with mismatch
-switched off in every other group) gives the comparators 0.17 to 0.48 uA and the bank
-0.07 to 0.19 uA at tt and ss_cold, the memory cell 0.21 to 0.27 uA and the copies 0.18 to
-0.36 uA. Our budget of 0.2 uA for the comparators and bank together is missed at every
-threshold. The worst is the comparators' 0.48 uA at the -12 uA threshold at tt. With 8
-samples a group the root-sum-square (0.36 to 0.65 uA) is a rough figure beside the full
-run's 30 samples (0.45 to 0.57 uA).
+The mismatch budget by cell group (8 samples a group, mismatch switched off in every
+other group, schematic cells) was run for the comparators alone with the threshold
+search that starts each answer on a real track phase. On the comparator of a73e4f7 it
+gives 0.44 to 0.48, 0.32 to 0.36, 0.18 to 0.20 and 0.20 to 0.24 uA at the -12, -4, +4 and
++12 uA thresholds (tt and ss_cold). On the reset comparator, with the latch released
+after three delay cells, it gives 0.44, 0.70, 0.44 and 0.32 uA at tt; ss_cold was not
+run. The comparators' share rose, against the issue's aim, and is why the threshold sigma
+is pending (doc/failures.md). runs/mismatch_budget/result.txt still holds the whole budget
+of 2026-12-24 on the earlier comparator.
 
 ### CPU time of CI
 
-The whole `.ci/run` (build, the project's own tests and both sign-off configurations,
-measured as user plus system time of all its children by `/usr/bin/time -v`) took
-8,776 CPU-seconds in the run above, 25 min 36 s on 8 cores. The same measure on a clean
-clone of fe61bb6, the commit before the benches were shortened, gave 11,679 CPU-seconds
-in 32 min 7 s; that run shared the machine with a few hand simulations, so its figure
-reads somewhat high. Its CPU time over two cores is about 73 minutes.
+The whole `.ci/run` (build, the project's own tests and the three sign-off
+configurations, measured as user plus system time of all its children by
+`/usr/bin/time -v`) took 14,415 CPU-seconds in the run above, 40 min 32 s on 8 cores,
+while a few hand simulations shared the machine. That is over our budget of 10,500
+CPU-seconds. The clean-clone run of ea8572d, before this comparator, took 8,776.
 
 The run folders' wall times, summed by bench (`make cpu`), show where the time goes. They
-overstate CPU time, since the two configurations run side by side with up to sixteen
+overstate CPU time, since the configurations run side by side with up to sixteen
 simulations on eight cores.
 
-| Bench | Runs | fe61bb6, s | ea8572d, s |
+| Bench | Runs | ea8572d, s | b66f55d, s |
 |---|---|---|---|
-| thresholds | 61 | 4,323 | 3,310 |
-| steps | 8 | 3,618 | 2,606 |
-| cell_steps | 12 | 2,039 | 1,273 |
-| ramp | 1 | 894 | 1,005 |
-| step_residue | 4 | 679 | 692 |
-| startup | 4 | 1,421 | 648 |
-| model | 4 | 549 | 409 |
-| hold | 4 | 351 | 401 |
-| fault threshold_source_short | 8 | 479 | 392 |
-| cell_hold | 4 | 189 | 304 |
-| power, flow, headroom, clamp, cmfb, encoder, reset, rules, layout, other faults | 71 | 295 | 280 |
-| all | | 14,837 | 11,320 |
+| thresholds | 61 | 3,310 | 5,899 |
+| steps | 8 | 2,606 | 2,246 |
+| model_sequence | 4 | | 1,482 |
+| ramp | 1 | 1,005 | 1,124 |
+| cell_steps | 12 | 1,273 | 1,049 |
+| startup | 4 | 648 | 1,006 |
+| headroom at the crossings | 9 | | 989 |
+| step_residue | 4 | 692 | 948 |
+| model | 4 | 409 | 745 |
+| fault threshold_source_short | 8 | 392 | 608 |
+| hold | 4 | 401 | 425 |
+| cell_hold | 4 | 304 | 355 |
+| power, flow, headroom, clamp, cmfb, encoder, reset, rules, layout, other faults | | 280 | 283 |
+| all | | 11,320 | 17,206 |
 
-What was changed, each giving the same figures as before within their resolution:
-- The steps and cell_steps benches hold each level for two conversions, the first after
-  the step and one settled, instead of four.
-- Each trial of the threshold search ends 50 ps after its read with steps of at most
-  50 ps and a time-step tolerance of 10. Its operating point skips the plain Newton try,
-  which never converged, and starts gmin stepping with a factor of 4. The mismatch draw
-  is shown by a bias line (vbn) at every trial instead of a repeated trial. Every one of
-  the 61 runs gives thresholds within 0.045 uA of fe61bb6's, inside the search's 0.05 uA
-  bracket, and the sigmas move by 0.008 uA at most.
-- The start-up transient ends once the common mode has stayed within 10 mV for 8
-  periods, with steps of up to 100 ps, instead of running 1 us.
-
-The threshold search reads each comparator's latch as a guide to place its trials, so it
-takes 13 to 24 trials where a bisection took 29, and every simulation uses ngspice's KLU
-solver, about a third faster than its default here (runs/threshold_search/result.txt).
-Attempts that did not help are in doc/failures.md.
+Most of the rise is the threshold search, whose every answer now comes from a second
+conversion that starts on a real track phase (runs/threshold_track/result.txt), the
+model's sequence of 40 conversions at each corner, and headroom at the nine crossings.
+The model's sequence has a bench of its own, so the planted threshold fault, which runs
+the model bench, does not run it.
 
 ## Using it
 
@@ -157,14 +156,15 @@ and the configuration prints SIGNOFF OPEN.
 | Command | What it does |
 |---|---|
 | `make` | Netlists the xschem cells, maps the encoder onto the kit's standard cells, draws the comparison cell, and runs the main job, the ramp at the typical corner, printing its code sequence; 8 min 8 s on a clean clone of 6f4413c with an empty HOME (2026-12-25), most of it the ramp, which says so as it starts and prints nothing more until it ends |
-| `make test` | The project's own tests (tests/run_tests.tcl), then `signoff run` on every configuration in signoff/, then prints the ramp's code sequence from the log of that run; 26 min on 8 cores in the run above |
+| `make test` | The project's own tests (tests/run_tests.tcl), then `signoff run` on every configuration in signoff/, then prints the ramp's code sequence from the log of that run; 41 min on 8 cores in the run above |
 
 `make cpu` sums the wall times of the last sign-off's run folders by bench.
 `make lock` copies the locked limits into signoff/ (they are never edited), and `make runs`
 renews the records under runs/, which are kept outside CI. `make crossings` runs the short
-benches once at the crossings of the specification's ranges (runs/crossings/crossings.toml)
-and records signoff's verdict on each of their rows in runs/crossings/result.txt. Both
-`make` and `make test` print the code sequence through `make ramp-codes`, which reads the
+benches and the drawn cell's benches once at the crossings of the specification's ranges
+(runs/crossings/corners.toml) and records signoff's verdict on each of their rows in
+runs/crossings/result.txt. signoff/crossings.toml runs the headroom bench at the same
+crossings in every CI run. Both `make` and `make test` print the code sequence through `make ramp-codes`, which reads the
 ramp's log from RAMP_LOG and fails when the log holds no code line.
 
 ## Sources
@@ -178,7 +178,7 @@ ramp's log from RAMP_LOG and fails when the log holds no code line.
 | model/ | The real-number SystemVerilog model of the quantizer, with the encoder inside |
 | flow/ | The encoder's run through the kit's stock OpenROAD flow, its constraints and its measure |
 | benches/ | One ngspice deck a bench, the model bench (model.tcl) and the encoder's benches in Icarus; benches/measure/ holds the measurements the decks include |
-| signoff/ | citmora.toml, comparison_cell.toml (the drawn cell, kind analog), the locked limits, and the pending list |
+| signoff/ | citmora.toml, comparison_cell.toml (the drawn cell, kind analog), crossings.toml (headroom at the crossings), the locked limits, and the pending list |
 | tests/ | Tests of the measurements on synthetic signals, the rules script on small drawn layouts, the headroom bench's device search, the encoder's transistor-level smoke deck, and the planted faults (tests/faults) |
 | runs/ | Recorded runs: the gate switch's Vt against L at ss_cold, the input time constant at ss_hot, the short benches at the crossings, the mismatch budget by cell group, the CMFB margin with the drawn cell's wiring, the threshold search's speed, the model's transfer curve, the noise estimate and the power by block |
 | doc/ | The datasheet, the design review table and the design failure notes |
@@ -196,6 +196,15 @@ edge-pair operations.
 
 ## Open items
 
-Every part of the specification is built. The clamp loop's phase margin, a row of our
-own, is the one item left in signoff/pending (36.5 degrees at ss_cold against 45), with
-its attempts in doc/failures.md.
+Every part of the specification is built. signoff/pending holds three items, each
+with its figure and reason:
+- The threshold sigma (locked rows mismatch_*), missed at tt by the comparator that
+  replaced the clamp loop. Its input pair and latch offset is referred to the input
+  through the summing nodes' integration before the latch is released, and the five
+  sizings and timings tried are in doc/failures.md.
+- Our own 30 mV of headroom at ss_cold, which the drawn copy misses.
+- Our own row holding the model to the transistors on a sequence of new levels, missed
+  at ss_hot by one or two codes.
+
+The whole `.ci/run` is over our budget of 10,500 CPU-seconds (section above), mostly
+from the threshold search's second conversions and the model sequence.

@@ -11,7 +11,7 @@ pair's common mode. Four copies of the held current meet a cascoded PMOS bank th
 subtracts the threshold currents. Each difference goes to a regenerative comparator,
 whose thermometer output is corrected for single bubbles, encoded and registered. The
 memory cell, its CMFB amplifier, one copy and the -12 uA comparator form the comparison
-cell, which is drawn (doc/comparison_cell.png, 4945 um2) and simulated extracted.
+cell, which is drawn (doc/comparison_cell.png, 4627.5 um2) and simulated extracted.
 
 ## Ports
 
@@ -43,11 +43,13 @@ two clock edges of latency.
 
 ## Results
 
-Figures come from the clean-clone CI run of commit ea8572d (2026-12-25) unless a row
+Figures come from the clean-clone CI run of commit b66f55d (2026-12-25) unless a row
 names another run. "Quantizer, cell extracted" is the whole quantizer with the comparison
 cell's extraction and every other block from its schematic. "Extracted" is the drawn
 cell alone. "Schematic" is a bench on schematic cells only. "Model" is the real-number
-model with parameters from its block benches at the same corner.
+model with parameters from its block benches at the same corner. The threshold sigmas
+are computed from that run's logs, because one ss_cold sample stopped and the run gives
+those rows no value.
 
 | Row | Limit | Typical (tt) | Worst | Corner of worst | Source |
 |---|---|---|---|---|---|
@@ -55,31 +57,32 @@ model with parameters from its block benches at the same corner.
 | Wrong codes, steps 2 uA from each threshold, 80 MS/s | 0 | 0 | 0 | every corner | quantizer, cell extracted |
 | Wrong comparator decisions, same steps | 0 | 0 | 0 | every corner | quantizer, cell extracted |
 | Wrong decisions of the drawn comparator moved to -4, +4, +12 uA | 0 | 0 | 0 | every corner | extracted |
-| Wrong codes at 120 MS/s (stretch) | 0 | 8 | 8 | every corner | quantizer, cell extracted |
-| Thresholds | ±1 uA of nominal | -12.02, -4.02, 4.02, 12.08 uA | the same | tt | quantizer, cell extracted |
-| Threshold sigma, 30 samples | 0.6666 uA | 0.447 to 0.566 uA | 0.566 uA (+4 uA) | tt | quantizer, cell extracted |
-| Threshold sigma at ss_cold, 30 samples | 0.6666 uA | | 0.567 uA (+4 uA) | ss_cold | quantizer, cell extracted |
-| Held-current error, a schematic copy | 0.3 uA | 0.086 uA | 0.184 uA | ss_cold | quantizer, cell extracted |
-| Held-current error, the drawn copy | 0.3 uA | 0.093 uA | 0.189 uA | ss_cold | extracted |
-| Held-current error (stretch) | 0.15 uA | 0.086 uA | 0.184 uA | ss_cold | quantizer, cell extracted |
+| Wrong codes at 120 MS/s (stretch) | 0 | 0 | 0 | every corner | quantizer, cell extracted |
+| Thresholds | ±1 uA of nominal | -12.20, -4.02, 4.02, 12.07 uA | the same | tt | quantizer, cell extracted |
+| Threshold sigma, 30 samples (missed, pending) | 0.6666 uA | 0.645 to 0.779 uA | 0.779 uA (+4 uA) | tt | quantizer, cell extracted |
+| Threshold sigma at ss_cold, 29 samples (pending) | 0.6666 uA | | 0.682 uA (+4 uA) | ss_cold | quantizer, cell extracted |
+| Held-current error, a schematic copy | 0.3 uA | 0.105 uA | 0.114 uA | ss_hot | quantizer, cell extracted |
+| Held-current error, the drawn copy | 0.3 uA | 0.030 uA | 0.050 uA | ff_cold | extracted |
+| Held-current error (stretch) | 0.15 uA | 0.105 uA | 0.114 uA | ss_hot | quantizer, cell extracted |
 | CMFB phase margin, track and hold | 55 deg | 71.9 deg | 70.6 deg | ss_cold, hold | schematic |
-| CMFB phase margin with the drawn cell's wiring | 55 deg | | 69.0 deg | ss_cold, hold | schematic with extracted capacitances (runs/cmfb_extracted) |
-| CMFB start-up after the supply ramp | 500 ns | 323.3 ns | 360.8 ns | ff_cold | quantizer, cell extracted |
-| Headroom at full-scale input | 0 mV | | 17.4 mV | ss_cold | quantizer, cell extracted |
-| Power, encoder included | 1.0 mW | 0.631 mW | 0.631 mW | tt | quantizer, cell extracted |
-| Model against transistor thresholds | 0.5 uA | 0.067 uA | 0.241 uA | ss_cold | model |
-| Model thresholds | ±1 uA of nominal | -12.09, -4.02, 4.03, 12.09 uA | -12.29 uA (-12 uA) | ff_cold | model |
-| Step residue after a 32 uA step, in the copy (stretch) | 1.5 uA | 3.87 uA | 5.03 uA | ss_hot | quantizer, cell extracted |
-| Clamp loop phase margin (pending) | 45 deg | 49.4 deg | 36.5 deg | ss_cold | schematic |
-| Substrate tie distance (LU.b) | 20 um | | 16.42 um | layout | extracted |
+| CMFB phase margin with the drawn cell's wiring | 55 deg | | 69.0 deg | ss_cold, hold | schematic with extracted capacitances (runs/cmfb_extracted, 2026-12-24, on the earlier comparator) |
+| CMFB start-up after the supply ramp | 500 ns | 310.8 ns | 348.3 ns | ff_cold | quantizer, cell extracted |
+| Headroom at full-scale input | 0 mV | | 24.8 mV | ss_cold | quantizer, cell extracted |
+| Headroom at the nine crossings (ours) | 0 mV | | 5.1 mV | fs_hot | quantizer, cell extracted |
+| Power, encoder included | 1.0 mW | 0.558 mW | 0.558 mW | tt | quantizer, cell extracted |
+| Model against transistor thresholds | 0.5 uA | 0.114 uA | 0.139 uA | ff_cold | model |
+| Model thresholds | ±1 uA of nominal | -12.09, -4.00, 4.02, 12.05 uA | -12.28 uA (-12 uA) | ff_cold | model |
+| Codes differing from the transistors, 40 new levels (ours, pending) | 2 | 1 | 4 | ss_hot | model and quantizer, cell extracted |
+| Step residue after a 32 uA step, in the copy (stretch) | 1.5 uA | 3.72 uA | 4.88 uA | ss_hot | quantizer, cell extracted |
+| Residue at the decision beyond the copy's, 32 uA step (ours) | 0.5 uA | -0.067 uA | -0.010 uA | ss_hot | quantizer, cell extracted |
+| Substrate tie distance (LU.b) | 20 um | | 13.78 um | layout | extracted |
 | Space beside wide lines, margin over the rule | 0 um | | 1.0 um | layout | extracted |
 | DRC, LVS, extraction | clean | clean | clean | layout | extracted |
 
-The held-current error of the drawn copy is 0.189 uA against 0.184 uA for a schematic
-copy read in the same quantizer, and the CMFB margin drops from 70.6 to 69.0 degrees with
-the drawn cell's wiring. These are what the layout costs. The drawn comparator also
-decides about 0.2 uA above its DC balance at the slow corners (-11.53 against -11.75 uA at
-ss_cold), which the schematic comparators do not, and which the model does not carry.
+The drawn copy holds its current better than a schematic copy read in the same
+quantizer (0.050 against 0.114 uA). The reset comparator's offset, referred to the
+input through the summing nodes' integration before the latch's release, is what keeps
+the threshold sigma over its limit (doc/failures.md).
 
 ### Step residue
 
@@ -101,7 +104,7 @@ exceeds the copy's in the same conversion, which is what the summing nodes add. 
 shows the copy's residues.
 
 The encoder is checked around the model and through the kit's flow (the clean-clone CI
-run of ea8572d, 2026-12-25):
+run of b66f55d, 2026-12-25):
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -146,7 +149,7 @@ leaves of the previous conversion is modelled as a second one-pole state that se
 cascade with the copy, seen = held + node·(previous seen − held). Each comparator decides
 on seen at phi2's rise after its delay, and a decision later than phi2's fall is lost.
 OFFSET_M12 to OFFSET_P12 shift the thresholds, and SIGMA_UA with SEED draws random offsets
-for Monte Carlo, where 0.45 to 0.57 uA matches the transistors' sigma. The model's transfer
+for Monte Carlo, where 0.55 to 0.78 uA matches the transistors' sigma (CI of b66f55d). The model's transfer
 curve at every corner (`make linearity`, runs/linearity/result.txt, 2026-12-24, with
 parameters from the model bench's earlier nine hold levels and five overdrives, before the
 summing nodes were modelled) gives code widths of 7.84 to 8.20 uA and transitions within
@@ -158,7 +161,7 @@ uA comparator (step down) at the latch release in the first conversion after the
 and refers it to the input through the gain of the same nodes between settled
 conversions at the landing level and 8 uA inside it. The fraction left there is the two
 fractions in cascade, 1 − (1 − settle)(1 − node). At tt on the schematic a step leaves
-0.100 in the copy and 0.096 at the release, so node is -0.005 (the run of the table below).
+0.121 in the copy and 0.118 at the release, so node is -0.004 (the run of the table below).
 The reset clears the nodes, and the memory cell sets the residue.
 
 The model bench also runs a sequence of 40 conversions with a new level every conversion,
@@ -166,31 +169,33 @@ each level 2 uA from a threshold (tests/cases/random_levels.txt, written by
 scripts/random_levels.tcl with a fixed seed). It runs once on the whole quantizer and once
 on the model with the parameters just taken, and the row model_sequence_codes holds the
 number of registered codes that differ to at most 2. The sequence is never used to fit
-the model. At tt and ff_cold only its six 28 uA steps leave more than the 2 uA margin
-unsettled, so both give a wrong code after each of them. At ss_cold the +12 and -12 uA
-thresholds sit about 0.4 uA inside nominal, and neither gives a wrong code, though the
-28 uA steps leave less than 0.15 uA to spare. The table
-comes from `signoff sim signoff/citmora.toml model --corner C --schematic`, one corner at
-a time, on the code of commit 8346ce0 (schematic cells, as the drawn cell was being redrawn).
+the model. Since the clean-clone CI run of b66f55d the sequence is its own bench,
+model_sequence, which takes the parameters the same way. The table comes from that run.
 
-| Corner | settle | node | Codes that differ | Wrong codes, transistors and model |
+| Corner | settle | node | Codes that differ | Wrong codes of the transistors |
 |---|---|---|---|---|
-| tt | 0.100 | -0.005 | 0 of 40 | 6 (conversions 1, 26, 27, 33, 34, 35) |
-| ss_cold | 0.088 | -0.005 | 0 of 40 | 0 |
-| ff_cold | 0.081 | -0.004 | 0 of 40 | 6 (the same conversions) |
+| tt | 0.121 | -0.004 | 1 of 40 (conversion 15) | 8 (conversions 1, 9, 11, 26, 27, 33, 34, 35) |
+| ss_hot | 0.158 | -0.003 | 4 of 40 (6, 13, 20, 25) | 9 (also 15) |
+| ss_cold | 0.108 | -0.003 | 0 of 40 | 6 (1, 26, 27, 33, 34, 35) |
+| ff_cold | 0.099 | -0.003 | 0 of 40 | 8 (as at tt) |
 
-ss_hot was not run.
+The wrong codes of both follow the large steps, whose unsettled part exceeds the 2 uA
+margin. At ss_hot the model is wrong at four conversions where the transistors are right,
+each after a step of 12 to 24 uA that leaves the input a few tenths of a uA from a
+threshold. That row is pending.
 
 ## Noise and power
 
 ngspice has no periodic noise analysis, so the noise is an estimate from .noise in
 track at 0 uA (runs/noise/result.txt, on the deck of the 4f5fa4a run). The -4 uA
 comparator's summing nodes carry 0.86 mV rms from 1 kHz to 10 GHz, which is 0.088 uA rms
-referred to the input through the low-frequency gain. That is small beside the 0.45 to
-0.57 uA threshold sigma. The latches' own noise at the decision is not included.
+referred to the input through the low-frequency gain. That was small beside the 0.45 to
+0.57 uA threshold sigma of that comparator. The latches' own noise at the decision is not included.
 
-The 0.631 mW at tt splits by block as follows (runs/power_split/result.txt, the power deck
-of the 4f5fa4a run with a 0 V source in each block's supply):
+The power at tt is 0.558 mW in the CI run of b66f55d. On the earlier comparator it was
+0.631 mW, which split by block as follows (runs/power_split/result.txt, the power deck
+of the 4f5fa4a run with a 0 V source in each block's supply); the split has not been
+run again:
 
 | Block | Power |
 |---|---|
@@ -203,10 +208,11 @@ of the 4f5fa4a run with a 0 V source in each block's supply):
 
 ## Not checked
 
-- The clamp loop's margin at ss_cold (36.5 degrees against our 45) stays pending. The
-  attempts are in doc/failures.md.
-- Headroom is missed at five crossings of the specification's ranges
-  (runs/crossings/result.txt), though it is met at ss_cold where the specification sets it.
+- The threshold sigma misses its limit at tt and at +4 uA at ss_cold, and one ss_cold
+  sample stops with a time step too small. Both are pending (doc/failures.md).
+- Headroom at ss_cold is 24.8 mV against our own 30 mV, pending. Every crossing of the
+  specification's ranges keeps at least 5.1 mV in CI.
+- The power split below and the noise estimate were recorded on the earlier comparator.
 - The CMFB loop has not been opened in the extracted netlist itself.
 - Noise is not simulated in transient, because ngspice's devices are silent there.
 - The two ping-pong memory cells that could double the rate are not designed.

@@ -337,7 +337,9 @@ own, so the copy drains rose too far at 70 C. We widened that diode from 0.6 to 
 and the bank cascode diode from 1.5 to 2 um. At 0.9 um alone the hot crossings had 25 mV
 but the copies at ss_cold only 21 mV. After the change every one of the ten corners has
 at least 6.4 mV (fs_hot), and ss_cold has 37.0 mV (hand runs of the headroom deck at
-each corner, schematic).
+each corner, schematic). With the drawn cell extracted (clean-clone CI of b66f55d) the
+crossings keep 5.1 mV or more, and ss_cold has 24.8 mV, set by the drawn copy, below our
+own 30 mV.
 
 ## Threshold search from the DC point
 Every trial of the threshold search started from the DC point inside a track phase, 0.5 ns
@@ -397,7 +399,9 @@ resets and outputs at 0.06 to 0.08 uA. Their voltage offset is referred to the i
 through the nodes' integration before the release, so an earlier release raises it.
 Three delay cells gave 0.32 to 0.70 uA, a 24 um tail with three cells 0.24 to 0.58 uA
 (too late at ss_hot on the drawn cell), a 12 um input pair 0.31 to 0.68 uA and a latch of
-twice the width 0.32 to 0.65 uA. We kept three delay cells and the 48 um tail.
+twice the width 0.32 to 0.65 uA. We kept three delay cells and the 48 um tail. The
+clean-clone CI of b66f55d then gave 0.645 to 0.779 uA at tt, still over the limit at
+three thresholds, and the rows are pending.
 
 ## Drawn latch leaned to qa
 One cut put the latch's en track beside qb in the B channel, with c beside qa over only
@@ -407,24 +411,23 @@ step down wrong (places 1 and 2) with 6 mV the other way at the release. qa and 
 run between two empty levels, and their couplings to en, t and tb agree within 0.1 fF.
 
 ## Open failures
-- Threshold mismatch: on the 42.5 kOhm common-mode resistors every row is met with 30
-  samples at tt and ss_cold, 0.44 to 0.57 uA (CI run of ea8572d). Our aim of 0.55 uA is
-  missed at +4 uA (0.566 at tt, 0.567 at ss_cold).
-- Headroom at the crossings (runs/crossings/result.txt, 2026-12-24): -35.4 mV at ff_hot_lv,
-  -37.8 at fs_hot, -27.1 at sf_hot, -64.5 at ss_cold_bcs and -121.5 at ss_hot_bcs, against
-  17.4 mV at ss_cold, where the specification sets the row. Not mended; the device that
-  runs out of margin at each has not been read.
-- Mismatch budget (runs/mismatch_budget/result.txt): the comparators alone give 0.17 to
-  0.48 uA, over our budget of 0.2 uA for comparators and bank together. The comparators'
-  voltage offsets are referred to the input through the common-mode resistors, so the
-  entry on the first decision after a step bears on this too.
-- Input time constant: runs/input_tau (run of 2026-12-24) gives 5.07 ns at ss_hot from the
-  63% point of a 1 uA step, over the 4.8 ns budget, and 4.28 ns from the -3 dB point. The
-  response is not single-pole: the switch's on-resistance into the gate capacitance adds
-  about 0.9 ns. A 4 uA step still settles to 0.59 uA within the 9.0 ns track phase, inside
-  the 0.65 uA settling budget.
-- Threshold search time: the second conversions take the thresholds bench at tt for
-  a nominal run and two mismatch samples from 123.1 to 171.4 CPU-seconds on a73e4f7,
-  and for a nominal run from 30.7 to 42.8 on 7c07b0b (runs/threshold_track/result.txt),
-  against our aim of at most a fifth more. Each threshold needs at least two second
-  conversions of about 2.2 s each.
+- Threshold mismatch: with the reset comparator the 30-sample sigma is 0.645 to 0.779 uA
+  at tt and 0.545 to 0.682 uA at ss_cold (29 samples), over the 0.6666 uA limit at tt for
+  three thresholds and at +4 uA at ss_cold (clean-clone CI of b66f55d). It is pending.
+  The entry on the comparator's offset above has the attempts. What is left to try is
+  more gain before the release at the same timing, for example less capacitance on the
+  summing nodes or a preamplifier, or a latch offset that is smaller in volts.
+- One threshold run of 60 (sample 16 at ss_cold in that CI run, sample 30 at ss_cold and
+  sample 19 at tt in earlier runs) stops with a time step too small at iref. A 1 pF
+  capacitor on the reference pin in the threshold trials cleared the last two by hand
+  but not the first. The cause at iref is not found.
+- Headroom at ss_cold is 24.8 mV against our own 30 mV (pending), set by the drawn copy.
+  The crossings keep 5.1 mV or more (fs_hot, signoff/crossings.toml in that run).
+- Model on the sequence: 4 codes of 40 differ at ss_hot, against our 2 (pending).
+- CPU time: the clean-clone `.ci/run` of b66f55d took 14,415 CPU-seconds, over our budget
+  of 10,500. The threshold search's second conversions take the thresholds bench from
+  about 3,300 to 5,900 s of summed wall time, and the model sequence adds about 1,500 s.
+- Input time constant: runs/input_tau (run of 2026-12-25) gives 4.90 ns at ss_hot from the
+  63% point of a 1 uA step, over the 4.8 ns budget, and 4.04 ns from the -3 dB point. A
+  4 uA step settles to 0.535 uA within the 9.0 ns track phase, inside the 0.65 uA
+  settling budget.
