@@ -93,13 +93,13 @@ hand run on a copy of the bench, 2026-12-24), the margin is 69.0 degrees at ss_c
 hold; a loop opened in the extracted netlist itself has not been run.
 
 At the crossings of the specification's ranges (`make crossings`, runs/crossings/result.txt,
-2026-12-24, on ba51eb6's circuit) the short benches keep every row but one: the headroom
-row, which the specification sets at ss_cold alone, is missed at ff_hot_lv (-35.4 mV),
-fs_hot (-37.8 mV), sf_hot (-27.1 mV), ss_cold_bcs (-64.5 mV) and ss_hot_bcs (-121.5 mV).
-These misses are listed here and in doc/failures.md and are not mended; the stretch rows
-decisions_120 and hold_error_015 are missed there as at the four corners.
-Four of the 45 runs (fs_cold steps, startup and hold, fs_hot steps) timed out on a first
-try while they ran at a lowered priority beside CI, and were run again to the end.
+2026-12-25, on the circuit of 29c2fbc, the drawn cell extracted) every row of the short
+benches and of the drawn cell's benches is met at all nine crossings: steps at 80 and
+120 MS/s, CMFB margin (62.9 degrees or more), start-up (423.3 ns at most), headroom
+(5.1 mV at fs_hot at least), the held-current error (0.118 uA at most, 0.047 uA for the
+drawn copy) and the drawn comparator's decisions. Our 30 mV headroom row, set for
+ss_cold, reads below 30 mV at fs_cold, fs_hot, sf_cold and ss_hot_bcs as well. The run
+shared the machine with a CI run and had no time-outs.
 
 The mismatch budget by cell group (8 samples a group, mismatch switched off in every
 other group, schematic cells) was run for the comparators alone with the threshold
