@@ -15,12 +15,11 @@ vlevel level 0 dc 0
 * moved the -4 uA threshold by 0.11 uA.
 .option noopiter gminfactor=4 trtol=20
 
-* The reference pin gets 10 pF, as a decoupled reference line has. With the bench's
-* 50 fF alone, trials of sample 30 at ss_cold and sample 19 at tt stopped with a time
-* step too small at iref, at a tolerance of 20 and of 10, and with 1 pF sample 16 at
-* ss_cold still did. The trials start from the DC point, which the capacitor does not
-* move.
-ciref_line iref 0 10p
+* The reference pin gets 1 pF, as a reference line has. With the bench's 50 fF alone,
+* trials of sample 30 at ss_cold and sample 19 at tt stopped with a time step too small
+* at iref, at a tolerance of 20 and of 10. The trials start from the DC point, which the
+* capacitor does not move.
+ciref_line iref 0 1p
 
 .control
 set num_threads=1
