@@ -369,3 +369,10 @@ that covers it. Rows of the configuration are run by ``signoff run signoff/citmo
      - No change. Device and net names live apart in the netlist, and LVS matches the
        drawn cell.
      - ``lvs`` check of signoff/comparison_cell.toml
+   * - 44
+     - The documents named no steps stimulus, headroom read times or source return, and
+       reversed iref's current.
+     - low
+     - Named in the README and datasheet, with large steps and decision headroom at
+       fs_hot as failing cases.
+     - ``steps`` and ``headroom`` benches

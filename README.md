@@ -49,9 +49,9 @@ rows "on the schematic". "Schematic" is a bench that opens schematic cells only.
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Ramp, codes out of order or missing | 0 | 0 codes | tt | quantizer, cell extracted | met |
-| Steps, wrong registered codes at 80 MS/s | 0 | 0 codes | all four corners | quantizer, cell extracted | met |
-| Steps, wrong comparator decisions at 80 MS/s | 0 | 0 | all four corners | quantizer, cell extracted | met |
-| Steps at 120 MS/s (stretch) | 0 | 0 codes | all four corners | quantizer, cell extracted | met |
+| Steps, wrong registered codes at 80 MS/s, 4 uA steps across each threshold, levels 2 uA either side | 0 | 0 codes | all four corners | quantizer, cell extracted | met |
+| Steps, wrong comparator decisions at 80 MS/s, 4 uA steps across each threshold, levels 2 uA either side | 0 | 0 | all four corners | quantizer, cell extracted | met |
+| Steps at 120 MS/s (stretch), phi1 low 3.4 ns with phi2 timed as at 80 MS/s, 4 uA steps across each threshold, levels 2 uA either side | 0 | 0 codes | all four corners | quantizer, cell extracted | met |
 | Threshold at -12, -4, +4, +12 uA | ±1 uA | -12.20, -4.02, 4.02, 12.07 uA | tt | quantizer, cell extracted | met |
 | Threshold sigma, -12 uA | 0.6666 uA | 0.729 uA | tt (0.649 at ss_cold, 29 samples) | quantizer, cell extracted | missed (pending) |
 | Threshold sigma, -4 uA | 0.6666 uA | 0.722 uA | tt (0.633 at ss_cold) | quantizer, cell extracted | missed (pending) |
@@ -62,9 +62,9 @@ rows "on the schematic". "Schematic" is a bench that opens schematic cells only.
 | Held-current error (stretch) | 0.15 uA | 0.114 uA | ss_hot | quantizer, cell extracted | met |
 | CMFB phase margin, track and hold | 55 deg | 70.6 deg | ss_cold, hold | schematic (the bench opens mem_core and cmfb_ota) | met |
 | CMFB start-up after the supply ramp | 500 ns | 348.3 ns | ff_cold | quantizer, cell extracted | met |
-| Headroom at full-scale input | 0 mV | 24.8 mV | ss_cold | quantizer, cell extracted | met |
-| Headroom at ss_cold (the project's) | 30 mV | 24.8 mV | ss_cold | quantizer, cell extracted | missed (pending) |
-| Headroom at the nine crossings (the project's) | 0 mV | 5.1 mV | fs_hot | quantizer, cell extracted | met |
+| Headroom at full-scale input, read at the end of track and at the end of hold | 0 mV | 24.8 mV | ss_cold | quantizer, cell extracted | met |
+| Headroom at ss_cold (the project's), read at the end of track and at the end of hold | 30 mV | 24.8 mV | ss_cold | quantizer, cell extracted | missed (pending) |
+| Headroom at the nine crossings (the project's), read at the end of track and at the end of hold | 0 mV | 5.1 mV | fs_hot | quantizer, cell extracted | met |
 | Power, encoder included | 1.0 mW | 0.558 mW | tt | quantizer, cell extracted | met |
 | Step residue after 32 uA, in the copy (stretch, the project's) | 1.5 uA | 4.88 uA | ss_hot | quantizer, cell extracted | missed |
 | Residue at the decision beyond the copy's after 32 uA (the project's) | 0.5 uA | -0.010 uA | ss_hot | quantizer, cell extracted | met |
@@ -92,14 +92,19 @@ wiring capacitance on vcmfb, vcms, gp, gn and the drains instead (runs/cmfb_extr
 hand run on a copy of the bench, 2026-12-24), the margin is 69.0 degrees at ss_cold in
 hold; a loop opened in the extracted netlist itself has not been run.
 
-At the crossings of the specification's ranges (`make crossings`, runs/crossings/result.txt,
-2026-12-25, on the circuit of 29c2fbc, the drawn cell extracted) every row of the short
-benches and of the drawn cell's benches is met at all nine crossings: steps at 80 and
-120 MS/s, CMFB margin (62.9 degrees or more), start-up (423.3 ns at most), headroom
-(5.1 mV at fs_hot at least), the held-current error (0.118 uA at most, 0.047 uA for the
-drawn copy) and the drawn comparator's decisions. Our 30 mV headroom row, set for
-ss_cold, reads below 30 mV at fs_cold, fs_hot, sf_cold and ss_hot_bcs as well. The run
-shared the machine with a CI run and had no time-outs.
+At the crossings of the specification's ranges (`make crossings`,
+runs/crossings/result.txt, 2026-12-25, on the circuit of 29c2fbc, the drawn cell
+extracted) every row of the short benches and of the drawn cell's benches is met at all
+nine crossings: steps at 80 and 120 MS/s, CMFB margin (62.9 degrees or more), start-up
+(423.3 ns at most), headroom read at the end of track and at the end of hold (5.1 mV at
+fs_hot at least), the held-current error (0.118 uA at most, 0.047 uA for the drawn copy)
+and the drawn comparator's decisions. Our 30 mV headroom row, set for ss_cold, reads
+below 30 mV at fs_cold, fs_hot, sf_cold and ss_hot_bcs as well. The run shared the
+machine with a CI run and had no time-outs. One case fails: during the comparators'
+decision the copy cascodes leave saturation at fs_hot, down to -28.8 mV in a schematic
+copy 2.0 ns after phi1 falls and -15.4 mV in the drawn copy 2.5 ns after (a hand run of
+the headroom bench at fs_hot with reads added 1.0, 1.5, 2.0 and 2.5 ns after each
+sampling edge, on fb7750e, 2026-12-25). The same reads at ss_cold keep 22.9 mV.
 
 The mismatch budget by cell group (8 samples a group, mismatch switched off in every
 other group, schematic cells) was run for the comparators alone with the threshold

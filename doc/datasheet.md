@@ -19,7 +19,7 @@ cell, which is drawn (doc/comparison_cell.png, 4627.5 um2) and simulated extract
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | iinp, iinn | input | Differential input current, iin = iinp - iinn, ±16 uA full scale, common mode held by the memory cell's CMFB |
-| iref | input | 10 uA bias reference from the bench, into the cell |
+| iref | input | 10 uA drawn out of iref by a current sink on the bench |
 | phi1 | input | Track while high, hold from its fall |
 | phi2 | input | Latches released while high, rises 0.35 ns after phi1 falls |
 | rst_n | input | Asynchronous reset of the encoder registers, active low |
@@ -33,8 +33,8 @@ cell, which is drawn (doc/comparison_cell.png, 4627.5 um2) and simulated extract
 | Supply | 1.08 to 1.32 V |
 | Temperature | 0 to 70 C |
 | Conversion rate | 80 MS/s (phi1 low 3.4 ns, phi2 high 2.9 ns, 100 ps edges) |
-| Input source | 50 kOhm in parallel with 200 fF on each leg |
-| Reference | 10 uA into iref |
+| Input source | 50 kOhm in parallel with 200 fF on each leg, returned to vdd/2 |
+| Reference | 10 uA drawn out of iref by a current sink on the bench |
 
 The code of the input held at phi1's fall is registered at the next fall of phi2 into
 the encoder's input register, and leaves the output register one clock period later.
@@ -54,10 +54,10 @@ those rows no value.
 | Row | Limit | Typical (tt) | Worst | Corner of worst | Source |
 |---|---|---|---|---|---|
 | Ramp, codes out of order | 0 | 0 | 0 | tt | quantizer, cell extracted |
-| Wrong codes, steps 2 uA from each threshold, 80 MS/s | 0 | 0 | 0 | every corner | quantizer, cell extracted |
-| Wrong comparator decisions, same steps | 0 | 0 | 0 | every corner | quantizer, cell extracted |
+| Wrong codes at 80 MS/s, 4 uA steps across each threshold, levels 2 uA either side | 0 | 0 | 0 | every corner | quantizer, cell extracted |
+| Wrong comparator decisions at 80 MS/s, 4 uA steps across each threshold, levels 2 uA either side | 0 | 0 | 0 | every corner | quantizer, cell extracted |
 | Wrong decisions of the drawn comparator moved to -4, +4, +12 uA | 0 | 0 | 0 | every corner | extracted |
-| Wrong codes at 120 MS/s (stretch) | 0 | 0 | 0 | every corner | quantizer, cell extracted |
+| Wrong codes at 120 MS/s (stretch), phi1 low 3.4 ns with phi2 timed as at 80 MS/s, 4 uA steps across each threshold, levels 2 uA either side | 0 | 0 | 0 | every corner | quantizer, cell extracted |
 | Thresholds | ±1 uA of nominal | -12.20, -4.02, 4.02, 12.07 uA | the same | tt | quantizer, cell extracted |
 | Threshold sigma, 30 samples (missed, pending) | 0.6666 uA | 0.645 to 0.779 uA | 0.779 uA (+4 uA) | tt | quantizer, cell extracted |
 | Threshold sigma at ss_cold, 29 samples (pending) | 0.6666 uA | | 0.682 uA (+4 uA) | ss_cold | quantizer, cell extracted |
@@ -67,8 +67,8 @@ those rows no value.
 | CMFB phase margin, track and hold | 55 deg | 71.9 deg | 70.6 deg | ss_cold, hold | schematic |
 | CMFB phase margin with the drawn cell's wiring | 55 deg | | 69.0 deg | ss_cold, hold | schematic with extracted capacitances (runs/cmfb_extracted, 2026-12-24, on the earlier comparator) |
 | CMFB start-up after the supply ramp | 500 ns | 310.8 ns | 348.3 ns | ff_cold | quantizer, cell extracted |
-| Headroom at full-scale input | 0 mV | | 24.8 mV | ss_cold | quantizer, cell extracted |
-| Headroom at the nine crossings (ours) | 0 mV | | 5.1 mV | fs_hot | quantizer, cell extracted |
+| Headroom at full-scale input, read at the end of track and at the end of hold | 0 mV | | 24.8 mV | ss_cold | quantizer, cell extracted |
+| Headroom at the nine crossings (ours), read at the end of track and at the end of hold | 0 mV | | 5.1 mV | fs_hot | quantizer, cell extracted |
 | Power, encoder included | 1.0 mW | 0.558 mW | 0.558 mW | tt | quantizer, cell extracted |
 | Model against transistor thresholds | 0.5 uA | 0.114 uA | 0.139 uA | ff_cold | model |
 | Model thresholds | ±1 uA of nominal | -12.09, -4.00, 4.02, 12.05 uA | -12.28 uA (-12 uA) | ff_cold | model |
@@ -78,6 +78,11 @@ those rows no value.
 | Substrate tie distance (LU.b) | 20 um | | 13.78 um | layout | extracted |
 | Space beside wide lines, margin over the rule | 0 um | | 1.0 um | layout | extracted |
 | DRC, LVS, extraction | clean | clean | clean | layout | extracted |
+
+The first conversion after a larger step keeps the step residue (Step residue, below) and
+is decided wrong where that exceeds the 2 uA margin, for example after a step from +16 to
+-14 uA at every corner (a hand run of a copy of the steps bench with steps from ±16 uA to
+2 uA beyond a threshold, on fb7750e, 2026-12-25).
 
 The drawn copy holds its current better than a schematic copy read in the same
 quantizer (0.050 against 0.114 uA). The reset comparator's offset, referred to the
@@ -211,7 +216,11 @@ run again:
 - The threshold sigma misses its limit at tt and at +4 uA at ss_cold, and one ss_cold
   sample stops with a time step too small. Both are pending (doc/failures.md).
 - Headroom at ss_cold is 24.8 mV against our own 30 mV, pending. Every crossing of the
-  specification's ranges keeps at least 5.1 mV in CI.
+  specification's ranges keeps at least 5.1 mV in CI, read at the end of track and at the
+  end of hold. Failing: during the comparators' decision the copy cascodes leave
+  saturation at fs_hot, down to -28.8 mV (a hand run of the headroom bench with reads
+  added 1.0 to 2.5 ns after each sampling edge, on fb7750e, 2026-12-25); the same reads
+  keep 22.9 mV at ss_cold.
 - The power split below and the noise estimate were recorded on the earlier comparator.
 - The CMFB loop has not been opened in the extracted netlist itself.
 - Noise is not simulated in transient, because ngspice's devices are silent there.

@@ -330,16 +330,16 @@ dropped:
 ## Headroom at the crossings
 With the new comparator, the headroom bench at the nine crossings (schematic) missed at
 fs_hot (-45.9 mV), ss_hot_bcs (-50.0), ff_hot_lv (-5.8) and sf_hot (-6.1). Reading every
-device's margin showed the copy cascodes out of saturation at the three hot crossings
-and the bank cascode of the +12 uA threshold at sf_hot. The copy cascode gate vbnc comes
-from a weak long diode whose overdrive grows with temperature faster than the cascodes'
-own, so the copy drains rose too far at 70 C. We widened that diode from 0.6 to 0.8 um
-and the bank cascode diode from 1.5 to 2 um. At 0.9 um alone the hot crossings had 25 mV
-but the copies at ss_cold only 21 mV. After the change every one of the ten corners has
-at least 6.4 mV (fs_hot), and ss_cold has 37.0 mV (hand runs of the headroom deck at
-each corner, schematic). With the drawn cell extracted (clean-clone CI of b66f55d) the
-crossings keep 5.1 mV or more, and ss_cold has 24.8 mV, set by the drawn copy, below our
-own 30 mV.
+device's margin showed the copy cascodes out of saturation at the three hot crossings and
+the bank cascode of the +12 uA threshold at sf_hot. The copy cascode gate vbnc comes from
+a weak long diode whose overdrive grows with temperature faster than the cascodes' own,
+so the copy drains rose too far at 70 C. We widened that diode from 0.6 to 0.8 um and the
+bank cascode diode from 1.5 to 2 um. At 0.9 um alone the hot crossings had 25 mV but the
+copies at ss_cold only 21 mV. After the change every one of the ten corners has at least
+6.4 mV (fs_hot) at the end of track and at the end of hold, and ss_cold has 37.0 mV (hand
+runs of the headroom deck at each corner, schematic). With the drawn cell extracted
+(clean-clone CI of b66f55d) the crossings keep 5.1 mV or more, and ss_cold has 24.8 mV,
+set by the drawn copy, below our own 30 mV.
 
 ## Threshold search from the DC point
 Every trial of the threshold search started from the DC point inside a track phase, 0.5 ns
@@ -422,7 +422,9 @@ run between two empty levels, and their couplings to en, t and tb agree within 0
   capacitor on the reference pin in the threshold trials cleared the last two by hand
   but not the first. The cause at iref is not found.
 - Headroom at ss_cold is 24.8 mV against our own 30 mV (pending), set by the drawn copy.
-  The crossings keep 5.1 mV or more (fs_hot, signoff/crossings.toml in that run).
+  The crossings keep 5.1 mV or more at the end of track and at the end of hold (fs_hot,
+  signoff/crossings.toml in that run); during the decision the copy cascodes leave
+  saturation at fs_hot (datasheet, Not checked).
 - Model on the sequence: 4 codes of 40 differ at ss_hot, against our 2 (pending).
 - CPU time: the clean-clone `.ci/run` of b66f55d took 14,415 CPU-seconds, over our budget
   of 10,500. The threshold search's second conversions take the thresholds bench from
