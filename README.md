@@ -104,7 +104,8 @@ machine with a CI run and had no time-outs. One case fails: during the comparato
 decision the copy cascodes leave saturation at fs_hot, down to -28.8 mV in a schematic
 copy 2.0 ns after phi1 falls and -15.4 mV in the drawn copy 2.5 ns after (a hand run of
 the headroom bench at fs_hot with reads added 1.0, 1.5, 2.0 and 2.5 ns after each
-sampling edge, on fb7750e, 2026-12-25). The same reads at ss_cold keep 22.9 mV.
+sampling edge, quantizer with the cell extracted, on fb7750e, 2026-12-25). The same reads
+at ss_cold give a least margin of 22.9 mV.
 
 The mismatch budget by cell group (8 samples a group, mismatch switched off in every
 other group, schematic cells) was run for the comparators alone with the threshold

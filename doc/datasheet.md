@@ -82,7 +82,7 @@ those rows no value.
 The first conversion after a larger step keeps the step residue (Step residue, below) and
 is decided wrong where that exceeds the 2 uA margin, for example after a step from +16 to
 -14 uA at every corner (a hand run of a copy of the steps bench with steps from ±16 uA to
-2 uA beyond a threshold, on fb7750e, 2026-12-25).
+2 uA beyond a threshold, quantizer with the cell extracted, on fb7750e, 2026-12-25).
 
 The drawn copy holds its current better than a schematic copy read in the same
 quantizer (0.050 against 0.114 uA). The reset comparator's offset, referred to the
@@ -219,8 +219,8 @@ run again:
   specification's ranges keeps at least 5.1 mV in CI, read at the end of track and at the
   end of hold. Failing: during the comparators' decision the copy cascodes leave
   saturation at fs_hot, down to -28.8 mV (a hand run of the headroom bench with reads
-  added 1.0 to 2.5 ns after each sampling edge, on fb7750e, 2026-12-25); the same reads
-  keep 22.9 mV at ss_cold.
+  added 1.0 to 2.5 ns after each sampling edge, quantizer with the cell extracted, on
+  fb7750e, 2026-12-25); the same reads give a least margin of 22.9 mV at ss_cold.
 - The power split below and the noise estimate were recorded on the earlier comparator.
 - The CMFB loop has not been opened in the extracted netlist itself.
 - Noise is not simulated in transient, because ngspice's devices are silent there.

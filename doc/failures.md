@@ -424,7 +424,8 @@ run between two empty levels, and their couplings to en, t and tb agree within 0
 - Headroom at ss_cold is 24.8 mV against our own 30 mV (pending), set by the drawn copy.
   The crossings keep 5.1 mV or more at the end of track and at the end of hold (fs_hot,
   signoff/crossings.toml in that run); during the decision the copy cascodes leave
-  saturation at fs_hot (datasheet, Not checked).
+  saturation at fs_hot (datasheet, Not checked). Its cause has not been read from the
+  waveforms, and nothing is changed for it, since no requirement binds fs_hot.
 - Model on the sequence: 4 codes of 40 differ at ss_hot, against our 2 (pending).
 - CPU time: the clean-clone `.ci/run` of b66f55d took 14,415 CPU-seconds, over our budget
   of 10,500. The threshold search's second conversions take the thresholds bench from
