@@ -53,7 +53,7 @@ lock:
 RAMP_LOG ?= build/signoff/citmora.sim.ramp/spec/ramp/tt/run.log
 
 ramp: build
-	@echo "ramp: 163 conversions of the whole quantizer at tt, about 9 minutes of one core; nothing more is printed until it ends"
+	@echo "ramp: 163 conversions of the whole quantizer at tt, about 19 minutes of one core; nothing more is printed until it ends"
 	signoff sim signoff/citmora.toml ramp --corner tt
 	@$(MAKE) --no-print-directory ramp-codes
 

@@ -161,7 +161,7 @@ and the configuration prints SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem cells, maps the encoder onto the kit's standard cells, draws the comparison cell, and runs the main job, the ramp at the typical corner, printing its code sequence; 8 min 8 s on a clean clone of 6f4413c with an empty HOME (2026-12-25), most of it the ramp, which says so as it starts and prints nothing more until it ends |
+| `make` | Netlists the xschem cells, maps the encoder onto the kit's standard cells, draws the comparison cell, and runs the main job, the ramp at the typical corner, printing its code sequence; 18 min 54 s (1,136 CPU-seconds) on a clean clone of 859889d with a new, empty HOME (2026-12-25), most of it the ramp, which says so as it starts and prints nothing more until it ends |
 | `make test` | The project's own tests (tests/run_tests.tcl), then `signoff run` on every configuration in signoff/, then prints the ramp's code sequence from the log of that run; 41 min on 8 cores in the run above |
 
 `make cpu` sums the wall times of the last sign-off's run folders by bench.
